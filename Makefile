@@ -1,0 +1,56 @@
+# ============================================================================
+# Makefile    build, main run and sign-off of heiss-phase
+# ============================================================================
+
+CONFIG   := signoff/heiss_phase.toml
+BUILD    := build
+IVERILOG ?= iverilog
+PYTHON   ?= python3
+
+COSIM_SOURCES := tb/heiss_cosim.sv rtl/heiss_ctrl.sv
+
+.PHONY: all rtl logic loop test clean
+
+all: rtl
+
+# ----------------------------------------------------------------------------
+# Controller for the co-simulated benches
+# ----------------------------------------------------------------------------
+
+rtl: $(BUILD)/rtl/heiss_cosim.vvp
+
+$(BUILD)/rtl/heiss_cosim.vvp: $(COSIM_SOURCES)
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -Wall -o $@ $(COSIM_SOURCES)
+
+# ----------------------------------------------------------------------------
+# Controller bench, self-checking, in Icarus
+# ----------------------------------------------------------------------------
+
+LOGIC_OUT ?= $(BUILD)/logic
+
+logic:
+	mkdir -p $(LOGIC_OUT)
+	$(IVERILOG) -g2012 -o $(LOGIC_OUT)/heiss_ctrl_tb.vvp tb/heiss_ctrl_tb.sv rtl/heiss_ctrl.sv
+	vvp -n $(LOGIC_OUT)/heiss_ctrl_tb.vvp
+
+# ----------------------------------------------------------------------------
+# Main run: the loop at the typical corner
+# ----------------------------------------------------------------------------
+
+loop: rtl
+	signoff sim $(CONFIG) loop --corner tt
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+	cat signoff/pending
+	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    signoff run $$config; \
+	done
+
+clean:
+	rm -rf $(BUILD)

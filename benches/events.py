@@ -1,0 +1,65 @@
+# ============================================================================
+# events.py    writes events.spice, breakpoints ahead of controller edges
+# ============================================================================
+
+"""ngspice stops with "timestep too small" when a co-simulation output edge
+lands inside a long analog step. A dummy source with a corner 5 ns ahead of
+every edge the controller can make keeps the steps short there.
+
+Usage: python3 benches/events.py > benches/events.spice
+"""
+
+import math
+import sys
+
+HALF_PERIOD_PS = 37497          # tb/heiss_cosim.sv
+START_NS = 2000                 # +start_ns of the loop benches
+COSIM_DELAY_PS = 2_000_000      # delay of the d_cosim model
+LEAD_PS = 5000
+TICKS = 1440
+SLOT = 48
+PERIODS = 35
+FALLS = (541, 559)              # reference edges of tb/heiss_cosim.sv
+STROBE = (1416, 1428)
+
+
+def first_tick_ps():
+    """Time of the tick-0 outputs: start is raised on the first falling clock
+    edge after START_NS, taken on the next rising edge, and the outputs of
+    tick 0 leave on the rising edge after that."""
+    clock = 2 * HALF_PERIOD_PS
+    start_edge = math.ceil(START_NS * 1000 / clock) * clock
+    return start_edge + HALF_PERIOD_PS + clock
+
+
+def edge_ticks():
+    ticks = set()
+    for slot in range(TICKS // SLOT):
+        for offset in (-1, 0, 1):
+            ticks.add((slot * SLOT + offset) % TICKS)
+    for fall in FALLS:
+        ticks.update((fall, fall + TICKS // 2))
+    ticks.update(STROBE)
+    return sorted(ticks)
+
+
+def corners():
+    clock = 2 * HALF_PERIOD_PS
+    origin = first_tick_ps() + COSIM_DELAY_PS - LEAD_PS
+    per_period = edge_ticks()
+    return [origin + (period * TICKS + tick) * clock for period in range(PERIODS) for tick in per_period]
+
+
+def deck(times):
+    points = [f"{time}p {index % 2}" for index, time in enumerate(times)]
+    lines = [
+        "* events.spice, written by benches/events.py; do not edit",
+        "Vevents  events 0 pwl(0 0 1u 0",
+    ]
+    lines += ["+ " + " ".join(points[start:start + 6]) for start in range(0, len(points), 6)]
+    lines += ["+ )", "Revents  events 0 1meg"]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    sys.stdout.write(deck(corners()))

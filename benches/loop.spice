@@ -1,0 +1,52 @@
+loop: whole macro tracking the bench transducer over 32 drive periods
+
+* ============================================================================
+* loop.spice    tracked phase of the whole macro
+* ============================================================================
+
+.include harness.spice
+.include events.spice
+
+* Power-down is released 2 us in; periods 2 to 33 after that are counted.
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/heiss_cosim.vvp" "+start_ns=2000"] delay=2u
+
+.param period   = {1440 / 13.3344e6}
+.param t_wake   = 2.1u
+.param t_count  = {t_wake + 2 * period}
+.param t_end    = {t_wake + 34 * period + 2u}
+
+.save v(done) v(over) v(n47_0) v(n47_1) v(n47_2) v(n47_3) v(n47_4) v(n47_5)
++     v(xdut.int_p) v(xdut.int_n)
+
+.tran 1u {t_end + 1u} 0 1u uic
+
+* ----------------------------------------------------------------------------
+* Count of integrated 47-degree references
+* ----------------------------------------------------------------------------
+
+.meas tran bit0  find v(n47_0) at={t_end}
+.meas tran bit1  find v(n47_1) at={t_end}
+.meas tran bit2  find v(n47_2) at={t_end}
+.meas tran bit3  find v(n47_3) at={t_end}
+.meas tran bit4  find v(n47_4) at={t_end}
+.meas tran bit5  find v(n47_5) at={t_end}
+.meas tran converted find v(done) at={t_end}
+.meas tran overrange find v(over) at={t_end}
+.meas tran n47 param='bit0 + 2 * bit1 + 4 * bit2 + 8 * bit3 + 16 * bit4 + 32 * bit5'
+
+* An unfinished conversion reads 1000 degrees off.
+.meas tran tracked_phase_deg param='43 + 4 * n47 / 32'
+.meas tran phase_error_deg param='abs(tracked_phase_deg - thermal_phase) + 1000 * (1 - converted)'
+
+* ----------------------------------------------------------------------------
+* Integrator swing per side, from its output common mode at vdda / 2
+* ----------------------------------------------------------------------------
+
+.meas tran int_p_max max v(xdut.int_p) from={t_count} to={t_end}
+.meas tran int_p_min min v(xdut.int_p) from={t_count} to={t_end}
+.meas tran int_n_max max v(xdut.int_n) from={t_count} to={t_end}
+.meas tran int_n_min min v(xdut.int_n) from={t_count} to={t_end}
+.meas tran swing_p_v param='max(int_p_max - vdd / 2, vdd / 2 - int_p_min)'
+.meas tran swing_n_v param='max(int_n_max - vdd / 2, vdd / 2 - int_n_min)'
+
+.end

@@ -1,0 +1,219 @@
+stability: OTA and gm CMFB loop gains, SC CMFB kick
+* ============================================================================
+* stability.spice    OTA and gm CMFB loop margins, CM kick
+* ============================================================================
+
+* ---- supplies and controls --------------------------------------------------
+Vdd    vdda   0 {vdd}
+Iib    vdda   ib 10u
+Vpd    pdsrc  0 PWL(0 {vdd} 2u {vdd} 2.005u 0)
+Vrst   rstsrc 0 PWL(0 {vdd} 30u {vdd} 30.005u 0)
+Vphi   phisrc 0 PULSE(0 {vdd} 1u 3n 3n 150n 3.6u)
+Rpd    pdsrc  pd  1k
+Rrst   rstsrc rst 1k
+Rphi   phisrc phi 1k
+
+* ---- transconductor stand-in ------------------------------------------------
+* The gm outputs are ideal current sources with 200 Mohm across them and
+* 0.3 pF each for the gm drains and chopper. A 1 mS transconductance that sees
+* only the common mode holds the virtual grounds at vdda - 1.0 V.
+Rgm    vgp    vgn 200Meg
+Cgmp   vgp    0   0.3p
+Cgmn   vgn    0   0.3p
+Bcmp   vgp    0   I = 1m*((v(vgp)+v(vgn))/2 - v(vdda) + 1.0)
+Bcmn   vgn    0   I = 1m*((v(vgp)+v(vgn))/2 - v(vdda) + 1.0)
+
+* ---- integrator and comparator load ----------------------------------------
+Xdut   vdda 0 ib pd rst phi vgp vgn outp outn integrator
+Cinp   outp   0   50f
+Cinn   outn   0   50f
+
+* ---- common-mode kick -------------------------------------------------------
+* 0.48 pC onto the CMFB control node lifts the output common mode by 0.2 V at
+* its peak. Settled means back within 2 mV (1 % of the kick).
+Vkick  kick   0   PULSE(0 2 60.8u 10n 10n 1 2)
+Ckick  kick   xdut.cmfb 0.24p
+
+* ---- loop replica -----------------------------------------------------------
+* The integrator's ota with the same C_int, Cc, parasitics and loads (sample
+* phase), opened at the OTA gates, whose load is 500 times smaller than C_int.
+* The CMFB loop is opened at the sink gates.
+Iibr   vdda   ibr 10u
+Xotar  vdda 0 ibr 0 vdda rgpin rgnin routp routn rctlin ota
+XCrp   rgp    routn cap_cmim w=316.2u l=316.2u
+XCrn   rgn    routp cap_cmim w=316.2u l=316.2u
+XCcp   rctl   routp cap_cmim w=18.3u l=18.3u
+XCcn   rctl   routn cap_cmim w=18.3u l=18.3u
+XCWrp  routp  0   cparasitic c=1.5p
+XCWrn  routn  0   cparasitic c=1.5p
+XCWgp  rgp    0   cparasitic c=50f
+XCWgn  rgn    0   cparasitic c=50f
+Crlp   routp  0   50f
+Crln   routn  0   50f
+Crgp   rgp    0   0.3p
+Crgn   rgn    0   0.3p
+Rrgm   rgp    rgn 200Meg
+Brcp   rgp    0   I = 1m*((v(rgp)+v(rgn))/2 - v(vdda) + 1.0)
+Brcn   rgn    0   I = 1m*((v(rgp)+v(rgn))/2 - v(vdda) + 1.0)
+
+* C_int holds no DC. 1 Gohm across each keeps the replica in range under
+* mismatch, and the gate difference then reads the OTA offset.
+Rrdp   rgp    routn 1G
+Rrdn   rgn    routp 1G
+
+* The control node has no DC path either. Its settled level is applied
+* through 1 Tohm.
+Bctl   ctlset 0   V = v(ibr) + (v(routp)+v(routn))/2 - v(vdda)/2
+Rctl   rctl   ctlset 1T
+
+* injection
+Vinjp  rgpin  rgp    DC 0 AC 0.5
+Vinjn  rgn    rgnin  DC 0 AC 0.5
+Vinjc  rctlin rctl   DC 0 AC 0
+
+* ---- gm CMFB loop, opened with replicas ------------------------------------
+
+* The gm closes its CMFB inside the cell, so the loop is opened with
+* replicas. XgA holds the operating point; XgB and XgC share it through
+* large inductors and take a common-mode test voltage through large
+* capacitors; XgC has its CMFB output frozen by a large capacitor. Then
+*   T = (iB - iC) / (iL + iC)
+* with iC the gm's own output admittance and iL the load's.
+
+Vgpd  g_pd  0  0
+Igiba  vdda  g_iba  10u
+Igibb  vdda  g_ibb  10u
+Igibc  vdda  g_ibc  10u
+Vgcm  g_cm  0  {vdd - 0.15}
+Rgp  g_cm  g_inp  250
+Rgn  g_cm  g_inn  250
+
+XgA  vdda  0  g_iba  g_pd  g_inp  g_inn  g_ap  g_an  gm
+XgB  vdda  0  g_ibb  g_pd  g_inp  g_inn  g_bp  g_bn  gm
+XgC  vdda  0  g_ibc  g_pd  g_inp  g_inn  g_cp  g_cn  gm
+Cgfrz  xgc.sg  0  1
+
+* ---- chopper controls ------------------------------------------------------
+
+Rgc1  vdda  g_chop  1k
+Rgc2  0  g_chopb  1k
+Rgc3  0  g_blank  1k
+Rgc4  vdda  g_blankb  1k
+Rgc5  vdda  g_blank1  1k
+Rgc6  0  g_blankb1  1k
+
+* ---- load: chopper into integrator virtual grounds -------------------------
+
+* Each virtual ground sees C_int of 150 pF to its OTA output, an AC ground
+* for common mode while the integrator's SC CMFB holds that output, plus
+* 0.3 pF of OTA input and 50 fF of wire.
+.subckt vgload vdda chop chopb blank blankb gp gn
+XCH   vdda 0 chop chopb blank blankb gp gn vgp vgn chopper
+Cip   vgp  0    150p
+Cin   vgn  0    150p
+XCW1  vgp  0    cparasitic c=0.35p
+XCW2  vgn  0    cparasitic c=0.35p
+.ends vgload
+
+XgLA  vdda  g_chop  g_chopb  g_blank  g_blankb  g_ap  g_an  vgload
+
+* ---- test injection --------------------------------------------------------
+
+Vgt  g_t  0  dc  0  ac  1
+LgBp  g_ap  g_bp  1e15
+LgBn  g_an  g_bn  1e15
+LgCp  g_ap  g_cp  1e15
+LgCn  g_an  g_cn  1e15
+LgLp  g_ap  g_lp  1e15
+LgLn  g_an  g_ln  1e15
+LgKp  g_ap  g_kp  1e15
+LgKn  g_an  g_kn  1e15
+VgmB  g_t  g_tb  0
+VgmC  g_t  g_tc  0
+VgmL  g_t  g_tl  0
+VgmK  g_t  g_tk  0
+CgBp  g_tb  g_bp  1
+CgBn  g_tb  g_bn  1
+CgCp  g_tc  g_cp  1
+CgCn  g_tc  g_cn  1
+CgLp  g_tl  g_lp  1
+CgLn  g_tl  g_ln  1
+CgKp  g_tk  g_kp  1
+CgKn  g_tk  g_kn  1
+
+* integrator-connected load and blanked load
+XgLL  vdda  g_chop  g_chopb  g_blank  g_blankb  g_lp  g_ln  vgload
+XgLK  vdda  g_chop  g_chopb  g_blank1  g_blankb1  g_kp  g_kn  vgload
+
+.nodeset v(g_ap)={vdd-1.15} v(g_an)={vdd-1.15} v(xga.sg)=1 v(xgb.sg)=1 v(xgc.sg)=1
+
+.control
+save i(vgmb) i(vgmc) i(vgml) i(vgmk) v(vdda) v(outp) v(outn) v(rgp) v(rgn) v(rgpin) v(rgnin) v(rctl) v(rctlin) v(routp) v(routn) v(xotar.foldp) v(xotar.sinkp)
+
+* ---- operating point --------------------------------------------------------
+op
+let fold_headroom_v = v(vdda) - v(xotar.foldp)
+let sink_headroom_v = v(xotar.sinkp)
+let ota_offset_mv = abs(v(rgpin) - v(rgnin)) * 1000
+print fold_headroom_v sink_headroom_v ota_offset_mv
+
+* ---- differential loop gain -------------------------------------------------
+ac dec 40 100 1G
+let loop = -(v(rgp) - v(rgn)) / (v(rgpin) - v(rgnin))
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac ugf_hz when loop_db=0
+meas ac loop_phase find loop_deg at=ugf_hz
+meas ac loop_gain_1k_db find loop_db at=1k
+let ota_pm_deg = 180 + loop_phase
+let ota_ugf_mhz = ugf_hz / 1e6
+print ota_pm_deg ota_ugf_mhz loop_gain_1k_db
+
+* ---- gm CMFB loop gain, from the same sweep ----------------------------------
+let ib = i(VgmB)
+let ic = i(VgmC)
+let il = i(VgmL)
+let ik = i(VgmK)
+let tl = (ib - ic) / (il + ic)
+let tk = (ib - ic) / (ik + ic)
+let tl_mag = mag(tl)
+let tl_ph  = 180 / pi * cph(tl)
+let tk_mag = mag(tk)
+let tk_ph  = 180 / pi * cph(tk)
+meas ac cmfb_ugf       when tl_mag=1 fall=1
+meas ac ph_cross       find tl_ph when tl_mag=1 fall=1
+meas ac blank_ugf      when tk_mag=1 fall=1
+meas ac ph_cross_blank find tk_ph when tk_mag=1 fall=1
+let cmfb_pm_deg        = 180 + ph_cross
+let cmfb_pm_blank_deg  = 180 + ph_cross_blank
+let cmfb_ugf_khz       = cmfb_ugf / 1e3
+let cmfb_blank_ugf_mhz = blank_ugf / 1e6
+print cmfb_ugf_khz cmfb_pm_deg cmfb_blank_ugf_mhz cmfb_pm_blank_deg
+
+* ---- common-mode loop gain --------------------------------------------------
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @vinjc[acmag] = 1
+ac dec 40 1k 1G
+let cmloop = -v(rctl) / v(rctlin)
+let cmloop_db = db(cmloop)
+let cmloop_deg = 180 / pi * cph(cmloop)
+meas ac cm_ugf_hz when cmloop_db=0
+meas ac cm_phase find cmloop_deg at=cm_ugf_hz
+let int_cm_pm_deg = 180 + cm_phase
+let int_cm_ugf_khz = cm_ugf_hz / 1e3
+print int_cm_pm_deg int_cm_ugf_khz
+
+* ---- common-mode kick -------------------------------------------------------
+tran 5n 160u
+let cm = (v(outp) + v(outn)) / 2
+let t = time
+meas tran cm_before find cm at=60.7u
+let deviation = abs(cm - cm_before)
+meas tran cm_kick_v max deviation from=60.8u to=90u
+let marks = (t gt 60.8u) * (deviation gt 2m) * t
+let settle = vecmax(marks) - 60.8u
+let cm_settle_us = (settle + abs(settle)) / 2 * 1e6
+print cm_kick_v cm_settle_us
+.endc
+.end

@@ -1,0 +1,34 @@
+* ============================================================================
+* chopper.spice    merged chopper at the gm output, blank short
+* ============================================================================
+
+.subckt chopper vdda vss chop chopb blank blankb inp inn outp outn
+
+* ---- local drivers ---------------------------------------------------------
+
+* Both switch pairs are driven by identical NAND gates, one from chop and one
+* from chopb, so the direct and crossed paths see the same delay.
+XND1  pa     chop   vdda   vdda   sg13_hv_pmos w=1u    l=0.4u  ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XND2  pa     blankb vdda   vdda   sg13_hv_pmos w=1u    l=0.4u  ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XND3  pa     chop   na     vss    sg13_hv_nmos w=1u    l=0.45u ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XND4  na     blankb vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+XND5  pc     chopb  vdda   vdda   sg13_hv_pmos w=1u    l=0.4u  ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XND6  pc     blankb vdda   vdda   sg13_hv_pmos w=1u    l=0.4u  ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XND7  pc     chopb  nc     vss    sg13_hv_nmos w=1u    l=0.45u ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XND8  nc     blankb vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+XNI1  ps     blank  vdda   vdda   sg13_hv_pmos w=1u    l=0.4u  ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNI2  ps     blank  vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---- switches --------------------------------------------------------------
+
+* pMOS only: the signal sits 1.0 to 1.2 V below vdda, where an nMOS would
+* barely conduct.
+XSW1  inp    pa     outp   vdda   sg13_hv_pmos w=2u    l=0.4u  ng=1  m=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ chop = 1
+XSW2  inn    pa     outn   vdda   sg13_hv_pmos w=2u    l=0.4u  ng=1  m=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSW3  inp    pc     outn   vdda   sg13_hv_pmos w=2u    l=0.4u  ng=1  m=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ chop = 0
+XSW4  inn    pc     outp   vdda   sg13_hv_pmos w=2u    l=0.4u  ng=1  m=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSW5  inp    ps     inn    vdda   sg13_hv_pmos w=4u    l=0.4u  ng=1  m=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ blank short
+
+.ends chopper

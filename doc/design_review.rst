@@ -1,0 +1,163 @@
+=========================================
+heiss-phase design review of the plan
+=========================================
+
+1 Findings
+==========
+
+The plan was reviewed before any circuit was designed, by reviewers who had
+only the requirements, the plan, the locked limits and the tool notes. A
+second reading of the plan and the specification added DR-15 to DR-18. The
+table below keeps each finding with its failing case, its severity, the fix
+and the test or run that covers it. "Pending" names the part of the project
+that will carry the test and stands in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A polarity that alternates with the period locks onto the 1010 pattern
+       near 45 degrees; 0.1 % of D1/D2 mismatch reads 45.000 degrees from
+       44.7 to 45.3 degrees.
+     - Serious
+     - One polarity bit per reference, flipped on each use of that reference
+       (rtl/heiss_ctrl.sv).
+     - phase_error_mismatch (8 samples at 45.3 degrees, 3.0 V); the controller
+       bench checks the polarity of every period against its own model.
+       The loop model's fine sweep is pending (model).
+   * - DR-2
+     - The drive steps the gm input common mode by 0.23 to 0.35 V; body
+       effect moves Gm by 0.1 to 0.2 %, read as 0.2 to 0.45 degrees with the
+       residual baseline.
+     - Serious
+     - Input pair in an isolbox with its bulk on its sources, cascodes that
+       follow the input common mode, cascoded tail; sense sinks of at least
+       10 Mohm.
+     - gm_delta row (benches/gm_dc.spice); sense_rout row
+       (benches/sink_rout.spice); phase_error at ss_cold and ff_hot.
+   * - DR-3
+     - With a polarity change at tick 0 one sense edge goes missing, and
+       steering-to-chopper skew leaves 0.016 to 0.019 degrees per ns.
+     - Serious
+     - Blanking around all 30 slot boundaries, tick 0 included: the chopper
+       opens and the gm outputs are shorted.
+     - phase_error at every corner; the controller bench checks every blank
+       pulse. The model's skew figure is pending (model).
+   * - DR-4
+     - 100 pC at psi + 90 degrees on 100 pF is 1.0 V per side at ff_hot.
+     - Serious
+     - C_int of 150 pF per side.
+     - The loop bench prints the peak swing of each integrator side at every
+       corner (integrator_swing rows).
+   * - DR-5
+     - The bench's 10 uA kept flowing into iref in power-down.
+     - Serious
+     - A series switch opens iref in power-down; the bench reference is a
+       pMOS on vdda whose current counts.
+     - pd_current at ff_hot.
+   * - DR-6
+     - At twice the pole the phase leaves the 43 to 47 degree range, the
+       integrator rails and the count reads 47.000 degrees unflagged.
+     - Serious
+     - Reference delays are run-time inputs; overrange is flagged when no
+       decision, or every one, selected the 47-degree reference.
+     - The controller bench's all-zero and all-one cases. model_curve is
+       pending (model).
+   * - DR-7
+     - The OTA offset across the virtual grounds leaks through the gm output
+       resistance without being chopped: 1 mV reads 0.10 degrees at 3 Mohm.
+     - Serious
+     - Cascoded gm outputs of at least 100 Mohm.
+     - gm_rout row (benches/gm_dc.spice); phase_error_mismatch.
+   * - DR-8
+     - 18 loop runs of 20 minutes each did not fit the CI time.
+     - Serious
+     - The master clock runs inside the co-simulation, so only controller
+       output edges reach ngspice; the loop runs 34 periods; 13 loop runs
+       in CI.
+     - The CPU time of every loop run, recorded in the run record.
+   * - DR-9
+     - Counting 32 decisions from a 43-degree start reads 0.115 to 0.125
+       degrees off.
+     - Minor
+     - n47 counts the references integrated in periods 2 to 33.
+     - phase_track; the controller bench compares n47 with its model.
+   * - DR-10
+     - A strobe one tick before the period end left no time to resolve and
+       capture.
+     - Minor
+     - Strobe at tick 1416, dout through two flops before tick 0.
+     - Loop bench; controller bench.
+   * - DR-11
+     - A strobe on a reset integrator can leave the latch metastable and pick
+       the first reference at random.
+     - Minor
+     - Strobe held low during reset; reference and polarity bits reset.
+     - logic_reset, with dout unknown until the first strobe.
+   * - DR-12
+     - The 0.05 degree rounding line holds only within 0.055 degrees of a
+       tick.
+     - Minor
+     - The model prints the rounding of its computed delays.
+     - model/wire.py prints it; the model bench is pending (model).
+   * - DR-13
+     - 2 Rs of 3.6 kohm at 50 uA a device gives 12.3 to 12.7 nV/rtHz.
+     - Minor
+     - 2 Rs of about 2.2 kohm and 55 uA a device.
+     - gm_noise; supply_current.
+   * - DR-14
+     - A switch across each C_int ties a virtual ground to an output, two
+       common-mode targets, for two periods.
+     - Minor
+     - Superseded by DR-15.
+     - wakeup.
+   * - DR-15
+     - Shorting C_int to 0 V in reset loses the 0.5 to 0.8 V it carries in
+       operation; refilling 120 pC per side costs about 8 degrees per lost
+       microsecond at ff_hot.
+     - Serious
+     - Reset leaves C_int connected and joins the two virtual grounds with
+       one switch and the two OTA outputs with another, so only the
+       differential charge is cleared.
+     - wakeup (both common modes within 1 % before the first decision);
+       benches/integrator_tran.spice.
+   * - DR-16
+     - Integrating from tick 0 but deciding at tick 1416 leaves 23 ticks of
+       baseline out of each decision: 0.5 degrees at ss_cold over 32
+       periods.
+     - Serious
+     - int_rst is released at tick 1416 of the second period, so every
+       integration window runs from one decision to the next.
+     - phase_error at ss_cold and ff_hot; the controller bench checks the
+       release tick.
+   * - DR-17
+     - An unpaired use of a reference leaves +-44/1440 of the gm offset:
+       6.8 degrees of integrator state for 2 mV at ss_cold.
+     - Serious
+     - The sense pattern repeats in the second half period instead of
+       inverting, so a constant offset integrates to zero in every period.
+     - The controller bench sums sense times ref over every period;
+       phase_error_mismatch.
+   * - DR-18
+     - ref, level-shifted before the XOR, always falls then rises in a
+       period, so shifter skew changes its duty: 0.019 degrees per ns at
+       ss_cold, unpaired.
+     - Serious
+     - The controller forms chop = sense XNOR ref and the macro shifts that
+       one signal. With the repeated sense pattern, the chop edges at a
+       reference's two edges flip direction between two uses of that
+       reference, so shifter skew pairs out.
+     - The controller bench checks the edge direction at every use.
+
+2 Cases checked and not adopted
+===============================
+
+The plan's own list stands: a strobe at tick 180, a one-tick sense blip,
+a sense clock delayed by 16 ticks, and a matched chopper path without
+blanking were each weighed against the adopted fixes and set aside.

@@ -1,0 +1,127 @@
+==============================
+heiss-phase design failures
+==============================
+
+Each failure met while building the first cut is kept here with its cause
+and its fix. Figures name the bench and corner that showed them; all are
+schematic runs.
+
+1 Transconductor
+================
+
+1.1 Telescopic stage had no headroom
+   With the input common mode at vdda - 0.1 V the pair's sources sit 0.6 to
+   0.75 V below vdda, above the planned output level of vdda - 1.0 V. The gm
+   was changed to a pMOS folded cascode, which costs current (169 uA against
+   150 uA) and some noise.
+
+1.2 Folding cascode bulk on vdda
+   Body effect let the pair's Vds move by about 0.1 V per 0.35 V input step,
+   1.3 % of Gm. Each cascode now has its bulk on its own source.
+
+1.3 Top source in triode at ff_hot
+   Only about 0.42 V lies between vdda and the pair drain at ff_hot with the
+   drive off, and Gm moved by 38 %. The top source was widened to 208 um and
+   its degeneration cut to 3 kohm; the change dropped to 1.6 %.
+
+1.4 Signal lost in the folding node
+   A plain cascode lost 0.3 to 16 % of the signal current, and the loss moved
+   with the common mode. Regulated cascodes whose boosters follow the common
+   source node brought delta-Gm to 0.018 % at tt and the output resistance
+   to 2 Gohm. The first booster sat in triode (gain about 4) until a follower
+   level shift was added, and its loop oscillated in transient until 0.25 pF
+   was placed on the booster output.
+
+1.5 Flicker noise and Gm
+   The pair's flicker noise was 4.3 nV/rtHz a device at 139 kHz; the pair
+   was made large (480 um by 1.5 um). Gm was too low, so Rs was cut from
+   1.1 to 0.6 kohm.
+
+1.6 CMFB unstable while blanked
+   With the chopper open the gm outputs see almost no capacitance and the
+   CMFB loop had -51 degrees of margin. Long sense devices, 1 pF on each
+   output and smaller sinks give 60 degrees blanked and 94 degrees loaded
+   (stability bench, tt).
+
+1.7 Delta-Gm still over its limit
+   The pair's Vds still moves 3 to 4 mV with the drive step through the
+   follower's DIBL, and the top source's output resistance changes at
+   ff_hot. gm_dc reads 150 to 263 ppm against 100. A longer follower made
+   ff_hot worse (6100 ppm). The row is pending.
+
+2 Integrator and OTA
+====================
+
+2.1 No DC path on the CMFB control node
+   The switched-capacitor CMFB's control node has no DC path, so an
+   operating point with the OTA on falls back to gmin stepping. Benches
+   start in power-down.
+
+2.2 Power-down current with phi running
+   The local phase generator drew 0.74 pC per phi pulse in power-down. phi
+   is now gated by pd; about 0.12 pC per pulse remains.
+
+2.3 Share-phase glitches
+   Cs switching onto outputs that carry 0.2 V glitches them by more than
+   1 mV. Settling is judged in the sample phase only, and the comparator
+   strobe at tick 1416 falls mid-slot, away from blank.
+
+3 Sinks, bias and comparator
+============================
+
+3.1 Sink enable switch starved the reference
+   An nMOS enable switch above the stacked reference diodes had about 1 V of
+   gate drive; ib ran to 6.5 V and code 0 came out 11 % low at ss_cold. A
+   pMOS switch puts ib at 2.05 V there.
+
+3.2 Comparator offset and hysteresis
+   A NAND latch loaded the StrongARM outputs with a decision-dependent
+   capacitance, for more than 8 mV of offset and a bias towards the last
+   decision. Equal inverters on both outputs and a NOR latch, with a 150 um2
+   pair, give an offset sigma of 1.65 mV over 30 samples at tt.
+
+4 Whole macro and its benches
+=============================
+
+4.1 No operating point in power-down
+   With every supply up, the operating point of the macro in power-down
+   fails in gmin and source stepping (isolated wells, the SC CMFB node).
+   The benches now ramp every supply from zero in 1 us and start the
+   transient with uic.
+
+4.2 Co-simulation time reversal
+   With the co-simulation's output delay at 0, ngspice cut its step back
+   below the Icarus time after a controller edge and the shim reported a
+   time reversal. The d_cosim model now has delay=2u, longer than the 1 us
+   maximum step, so every controller edge reaches the analog side 2 us late
+   and never inside a step already taken.
+
+4.3 Timestep too small at controller edges
+   The loop, wake-up and supply decks stopped with "timestep too small" at
+   the first controller edge after power-down release, first in the gm's
+   isolbox diodes and, with those left out, with no device named. The same
+   macro driven by PWL sources with the same edges ran through, and so did
+   the co-simulation with a 10 ns maximum step. A dummy source with a corner
+   5 ns ahead of every edge the controller can make (benches/events.spice,
+   written by benches/events.py) lets the decks run through with a 1 us
+   maximum step. The isolbox diodes stay out of the gm's netlist
+   (pending, gm_isolbox).
+
+4.4 Loop CPU time
+   Every controller edge costs ngspice many short steps across the whole
+   macro (464 MOS instances, each a PSP model). The first 60 us of the loop took
+   468 s on one thread at tt, against a budget of 15 minutes for all 3.7 ms.
+   The loop, wake-up and supply rows stay pending; run_record.rst keeps the
+   times.
+
+5 Controller
+============
+
+5.1 Overrange with a fixed first reference
+   The first counted period always takes the 43-degree reference, so a loop
+   stuck high counts N - 1, never N. overrange is flagged at 0 and N - 1.
+
+5.2 Unknown-output test in Icarus
+   Icarus's $isunknown returned 1 for a concatenation of scalars that held
+   only 0 and 1, which counted every sample as unknown. The bench uses a
+   reduction XOR against x instead.
