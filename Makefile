@@ -38,8 +38,11 @@ logic:
 # Main run: the loop at the typical corner
 # ----------------------------------------------------------------------------
 
+# The configuration stops the loop bench after 5 minutes in CI; this copy
+# lets one run go on for the hours it needs.
 loop: rtl
-	signoff sim $(CONFIG) loop --corner tt
+	sed '/^name    = "loop"/,/^minutes/s/^minutes = .*/minutes = 600/' $(CONFIG) > $(BUILD)/heiss_phase_loop.toml
+	signoff sim $(BUILD)/heiss_phase_loop.toml loop --corner tt --samples 0
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -78,28 +78,30 @@ Vinjc  rctlin rctl   DC 0 AC 0
 * large inductors and take a common-mode test voltage through large
 * capacitors; XgC has its CMFB output frozen by a large capacitor. Then
 *   T = (iB - iC) / (iL + iC)
-* with iC the gm's own output admittance and iL the load's.
+* with iC the gm's own output admittance and iL the load's. The replicas
+* have their own supply, which is turned off for the transient below.
 
+Vgdd  g_vdda  0  {vdd}
 Vgpd  g_pd  0  0
-Igiba  vdda  g_iba  10u
-Igibb  vdda  g_ibb  10u
-Igibc  vdda  g_ibc  10u
+Igiba  g_vdda  g_iba  10u
+Igibb  g_vdda  g_ibb  10u
+Igibc  g_vdda  g_ibc  10u
 Vgcm  g_cm  0  {vdd - 0.15}
 Rgp  g_cm  g_inp  250
 Rgn  g_cm  g_inn  250
 
-XgA  vdda  0  g_iba  g_pd  g_inp  g_inn  g_ap  g_an  gm
-XgB  vdda  0  g_ibb  g_pd  g_inp  g_inn  g_bp  g_bn  gm
-XgC  vdda  0  g_ibc  g_pd  g_inp  g_inn  g_cp  g_cn  gm
+XgA  g_vdda  0  g_iba  g_pd  g_inp  g_inn  g_ap  g_an  gm
+XgB  g_vdda  0  g_ibb  g_pd  g_inp  g_inn  g_bp  g_bn  gm
+XgC  g_vdda  0  g_ibc  g_pd  g_inp  g_inn  g_cp  g_cn  gm
 Cgfrz  xgc.sg  0  1
 
 * ---- chopper controls ------------------------------------------------------
 
-Rgc1  vdda  g_chop  1k
+Rgc1  g_vdda  g_chop  1k
 Rgc2  0  g_chopb  1k
 Rgc3  0  g_blank  1k
-Rgc4  vdda  g_blankb  1k
-Rgc5  vdda  g_blank1  1k
+Rgc4  g_vdda  g_blankb  1k
+Rgc5  g_vdda  g_blank1  1k
 Rgc6  0  g_blankb1  1k
 
 * ---- load: chopper into integrator virtual grounds -------------------------
@@ -115,7 +117,7 @@ XCW1  vgp  0    cparasitic c=0.35p
 XCW2  vgn  0    cparasitic c=0.35p
 .ends vgload
 
-XgLA  vdda  g_chop  g_chopb  g_blank  g_blankb  g_ap  g_an  vgload
+XgLA  g_vdda  g_chop  g_chopb  g_blank  g_blankb  g_ap  g_an  vgload
 
 * ---- test injection --------------------------------------------------------
 
@@ -142,34 +144,26 @@ CgKp  g_tk  g_kp  1
 CgKn  g_tk  g_kn  1
 
 * integrator-connected load and blanked load
-XgLL  vdda  g_chop  g_chopb  g_blank  g_blankb  g_lp  g_ln  vgload
-XgLK  vdda  g_chop  g_chopb  g_blank1  g_blankb1  g_kp  g_kn  vgload
+XgLL  g_vdda  g_chop  g_chopb  g_blank  g_blankb  g_lp  g_ln  vgload
+XgLK  g_vdda  g_chop  g_chopb  g_blank1  g_blankb1  g_kp  g_kn  vgload
 
-.nodeset v(g_ap)={vdd-1.15} v(g_an)={vdd-1.15} v(xga.sg)=1 v(xgb.sg)=1 v(xgc.sg)=1
+.nodeset v(g_ap)={vdd-1.15} v(g_an)={vdd-1.15} v(g_bp)={vdd-1.15} v(g_bn)={vdd-1.15}
++        v(g_cp)={vdd-1.15} v(g_cn)={vdd-1.15} v(g_lp)={vdd-1.15} v(g_ln)={vdd-1.15}
++        v(g_kp)={vdd-1.15} v(g_kn)={vdd-1.15} v(xga.sg)=1 v(xgb.sg)=1 v(xgc.sg)=1
 
 .control
-save i(vgmb) i(vgmc) i(vgml) i(vgmk) v(vdda) v(outp) v(outn) v(rgp) v(rgn) v(rgpin) v(rgnin) v(rctl) v(rctlin) v(routp) v(routn) v(xotar.foldp) v(xotar.sinkp)
+save i(vgmb) i(vgmc) i(vgml) i(vgmk) v(g_vdda) v(vdda) v(outp) v(outn) v(rgp) v(rgn) v(rgpin) v(rgnin) v(rctl) v(rctlin) v(routp) v(routn) v(xotar.foldp) v(xotar.sinkp)
 
-* ---- operating point --------------------------------------------------------
+* ---- gm CMFB loop gain ------------------------------------------------------
+* The integrator side is unpowered for this sweep: its operating point has
+* no DC path on the CMFB node and would take the replicas' with it.
+alter @vdd[dc] = 0
+alter @iib[dc] = 0
+alter @iibr[dc] = 0
 op
-let fold_headroom_v = v(vdda) - v(xotar.foldp)
-let sink_headroom_v = v(xotar.sinkp)
-let ota_offset_mv = abs(v(rgpin) - v(rgnin)) * 1000
-print fold_headroom_v sink_headroom_v ota_offset_mv
-
-* ---- differential loop gain -------------------------------------------------
+let vsupply = v(g_vdda)
+set supply_volts = "$&vsupply"
 ac dec 40 100 1G
-let loop = -(v(rgp) - v(rgn)) / (v(rgpin) - v(rgnin))
-let loop_db = db(loop)
-let loop_deg = 180 / pi * cph(loop)
-meas ac ugf_hz when loop_db=0
-meas ac loop_phase find loop_deg at=ugf_hz
-meas ac loop_gain_1k_db find loop_db at=1k
-let ota_pm_deg = 180 + loop_phase
-let ota_ugf_mhz = ugf_hz / 1e6
-print ota_pm_deg ota_ugf_mhz loop_gain_1k_db
-
-* ---- gm CMFB loop gain, from the same sweep ----------------------------------
 let ib = i(VgmB)
 let ic = i(VgmC)
 let il = i(VgmL)
@@ -189,6 +183,29 @@ let cmfb_pm_blank_deg  = 180 + ph_cross_blank
 let cmfb_ugf_khz       = cmfb_ugf / 1e3
 let cmfb_blank_ugf_mhz = blank_ugf / 1e6
 print cmfb_ugf_khz cmfb_pm_deg cmfb_blank_ugf_mhz cmfb_pm_blank_deg
+alter @vdd[dc] = $supply_volts
+alter @iib[dc] = 10u
+alter @iibr[dc] = 10u
+
+* ---- operating point --------------------------------------------------------
+op
+let fold_headroom_v = v(vdda) - v(xotar.foldp)
+let sink_headroom_v = v(xotar.sinkp)
+let ota_offset_mv = abs(v(rgpin) - v(rgnin)) * 1000
+print fold_headroom_v sink_headroom_v ota_offset_mv
+
+* ---- differential loop gain -------------------------------------------------
+ac dec 40 1k 1G
+let loop = -(v(rgp) - v(rgn)) / (v(rgpin) - v(rgnin))
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac ugf_hz when loop_db=0
+meas ac loop_phase find loop_deg at=ugf_hz
+meas ac loop_gain_1k_db find loop_db at=1k
+let ota_pm_deg = 180 + loop_phase
+let ota_ugf_mhz = ugf_hz / 1e6
+print ota_pm_deg ota_ugf_mhz loop_gain_1k_db
+
 
 * ---- common-mode loop gain --------------------------------------------------
 alter @vinjp[acmag] = 0
@@ -205,7 +222,12 @@ let int_cm_ugf_khz = cm_ugf_hz / 1e3
 print int_cm_pm_deg int_cm_ugf_khz
 
 * ---- common-mode kick -------------------------------------------------------
-tran 5n 160u
+alter @vgdd[dc] = 0
+alter @igiba[dc] = 0
+alter @igibb[dc] = 0
+alter @igibc[dc] = 0
+alter @vgcm[dc] = 0
+tran 5n 160u uic
 let cm = (v(outp) + v(outn)) / 2
 let t = time
 meas tran cm_before find cm at=60.7u

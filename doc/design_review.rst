@@ -36,11 +36,13 @@ that will carry the test and stands in signoff/pending until then.
        effect moves Gm by 0.1 to 0.2 %, read as 0.2 to 0.45 degrees with the
        residual baseline.
      - Serious
-     - Input pair in an isolbox with its bulk on its sources, cascodes that
-       follow the input common mode, cascoded tail; sense sinks of at least
-       10 Mohm.
-     - gm_delta row (benches/gm_dc.spice); sense_rout row
-       (benches/sink_rout.spice); phase_error at ss_cold and ff_hot.
+     - Input pair with its bulk on its common source (an isolbox in layout;
+       its diodes are left out of the simulated netlist), regulated cascodes
+       that follow the common source node, cascoded tail; sense sinks of at
+       least 10 Mohm.
+     - gm_delta row (benches/gm_dc.spice), pending at 150 to 263 ppm;
+       sense_rout row (benches/sink_rout.spice); phase_error at ss_cold and
+       ff_hot, pending with the loop.
    * - DR-3
      - With a polarity change at tick 0 one sense edge goes missing, and
        steering-to-chopper skew leaves 0.016 to 0.019 degrees per ns.
@@ -54,13 +56,14 @@ that will carry the test and stands in signoff/pending until then.
      - Serious
      - C_int of 150 pF per side.
      - The loop bench prints the peak swing of each integrator side at every
-       corner (integrator_swing rows).
+       corner (integrator_swing rows, pending with the loop).
    * - DR-5
      - The bench's 10 uA kept flowing into iref in power-down.
      - Serious
      - A series switch opens iref in power-down; the bench reference is a
        pMOS on vdda whose current counts.
-     - pd_current at ff_hot.
+     - pd_current at ff_hot; the planted fault that drives the switch with
+       the wrong polarity must fail it.
    * - DR-6
      - At twice the pole the phase leaves the 43 to 47 degree range, the
        integrator rails and the count reads 47.000 degrees unflagged.
@@ -81,7 +84,8 @@ that will carry the test and stands in signoff/pending until then.
      - The master clock runs inside the co-simulation, so only controller
        output edges reach ngspice; the loop runs 34 periods; 13 loop runs
        in CI.
-     - The CPU time of every loop run, recorded in the run record.
+     - The CPU time of the loop runs, recorded in the run record. Not
+       closed: one loop run takes hours, so the loop rows are pending.
    * - DR-9
      - Counting 32 decisions from a 43-degree start reads 0.115 to 0.125
        degrees off.
@@ -125,8 +129,9 @@ that will carry the test and stands in signoff/pending until then.
      - Reset leaves C_int connected and joins the two virtual grounds with
        one switch and the two OTA outputs with another, so only the
        differential charge is cleared.
-     - wakeup (both common modes within 1 % before the first decision);
-       benches/integrator_tran.spice.
+     - wakeup (both common modes within 1 % before the first decision),
+       pending with the loop; benches/integrator_tran.spice shows a 5.6 mV
+       step at reset release and 20 ns settling at tt.
    * - DR-16
      - Integrating from tick 0 but deciding at tick 1416 leaves 23 ticks of
        baseline out of each decision: 0.5 degrees at ss_cold over 32

@@ -114,6 +114,14 @@ schematic runs.
    The loop, wake-up and supply rows stay pending; run_record.rst keeps the
    times.
 
+4.5 Stability bench with two loops
+   The gm CMFB replicas and the integrator's loop copy share one deck. The
+   whole operating point fails at ss_cold (the integrator's CMFB node has no
+   DC path), and the transient fallback left the replicas in a state where
+   the CMFB loop gain never crossed unity. The CMFB sweep now runs first with
+   the integrator side unpowered, the replicas get a supply of their own that
+   is turned off for the kick transient, and the transient starts with uic.
+
 5 Controller
 ============
 

@@ -40,9 +40,13 @@ parent; the times are ngspice's own "Total analysis time".
      - 15,593
      - 468 s
      - ran through
-   * - SHORT_RUNS
+   * - Maximum step 1 us, pre-edge breakpoints (the loop deck's settings)
+     - 112 us
+     - 28,287
+     - 795 s
+     - ran through; about one drive period
 
-At the last rate a full loop run takes several hours on one thread, and the
+At that rate a full loop run takes about 7 hours on one thread, and the
 16 loop runs of a sign-off would take a day on 8 cores. The loop, wake-up
 and supply benches therefore stop at a 5-minute limit in CI, and their rows
 stay pending.

@@ -32,7 +32,43 @@ paper 19.8).
 
 ## 2 Results
 
-RESULTS_TABLE
+The table lists every row of the specification with the figures measured so
+far. Every transistor figure is from the schematic netlists (no layout is
+drawn yet), simulated with `signoff sim` of the named bench, one ngspice
+thread, at commit f009254 unless the row says otherwise; the stability rows
+come from the bench as changed in the commit that adds this table. Rows
+marked pending are listed in signoff/pending with their reasons.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench, source |
+|---|---|---|---|---|---|
+| phase_error | <= 0.25 deg | pending | pending | pending | loop, schematic (one run takes about 7 h) |
+| phase_track (44, 46 deg) | <= 0.25 deg | pending | | | loop, schematic |
+| phase_error_mismatch (8 samples, 3.0 V) | <= 0.25 deg | pending | | | loop, schematic |
+| wakeup | <= 500 us | pending | pending | pending | wakeup, schematic |
+| pd_current | <= 2 uA | | | 0.0156 uA | pd, schematic |
+| supply_current | <= 500 uA | pending | | | supply, schematic |
+| gm_noise | <= 12 nV/rtHz | 10.13 | 9.05 | 11.65 | noise, schematic, .noise estimate |
+| drive_regulation (30 samples, code 0) | <= 1 % | | 0.00083 to 0.00091 % | | drive, schematic |
+| ota_phase_margin | >= 60 deg | 92.0 deg | 91.8 deg | 92.2 deg | stability, schematic |
+| cmfb_phase_margin | >= 45 deg | 94.1 deg | 96.6 deg | 92.9 deg | stability, schematic |
+| cm_settling | <= 50 us | 30.4 us | 32.7 us | 37.4 us | stability, schematic |
+| bias_startup | <= 100 us | 9.91 us | 9.86 us | 9.85 us | startup, schematic (the supply ramp itself is 10 us) |
+| resolution | <= 3 mdeg | not built | | | model |
+| resolution_stretch | <= 1.5 mdeg | not built | | | model |
+| model_curve | <= 0.25 deg | not built | | | model |
+| model_agreement | <= 0.15 deg | not built | | | agreement |
+| logic_bench | 0 failures | 0 | | | logic, Icarus |
+| logic_reset | 0 unknown outputs | 0 | | | logic, Icarus |
+| flow_violations, setup_slack, hold_slack | 0, >= 0 ns, >= 0 ns | not built | | | flow |
+| gm_delta (project) | <= 100 ppm | 177 ppm | 150 ppm | 263 ppm | gm_dc, schematic; missed |
+| gm_rout (project) | >= 100 Mohm | 2008 | 1542 | 2014 | gm_dc, schematic |
+| sense_rout (project) | >= 10 Mohm | 47.3 | 47.6 | 43.4 | sink_rout, schematic |
+| integrator_swing_p, _n (project) | <= 0.9 V | pending | pending | pending | loop, schematic |
+
+The readout current is not measured on the whole macro yet. The blocks
+draw, at tt in their own benches: gm 169 uA with its CMFB, OTA and
+integrator 101 uA, bias 25 uA of its own (gm_dc, integrator_tran and startup
+benches).
 
 ## 3 Sign-off
 
@@ -51,8 +87,13 @@ Verilog, the IHP kit under PDK_ROOT, signoff), from the repository root:
 
 ```
 make loop    # the loop at tt: prints tracked_phase_deg and phase_error_deg
-make test    # model tests, the pending list, and signoff run on every configuration
+make test    # model and controller tests, the pending list, signoff run on every configuration
 ```
+
+`make loop` runs the whole macro for 34 drive periods and takes about 7 hours
+on one thread (doc/run_record.rst). It runs from a copy of the configuration
+with a 10-hour limit, since the configuration itself stops the loop after
+5 minutes in CI.
 
 `.ci/run` installs the Python packages and runs `make test`.
 
