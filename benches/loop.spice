@@ -35,8 +35,9 @@ loop: whole macro tracking the bench transducer over 32 drive periods
 .meas tran n47 param='bit0 + 2 * bit1 + 4 * bit2 + 8 * bit3 + 16 * bit4 + 32 * bit5'
 
 * An unfinished conversion reads 1000 degrees off.
+.meas tran transducer_phase_deg param={thermal_phase}
 .meas tran tracked_phase_deg param='43 + 4 * n47 / 32'
-.meas tran phase_error_deg param='abs(tracked_phase_deg - thermal_phase) + 1000 * (1 - converted)'
+.meas tran phase_error_deg param='abs(tracked_phase_deg - transducer_phase_deg) + 1000 * (1 - converted)'
 
 * ----------------------------------------------------------------------------
 * Integrator swing per side, from its output common mode at vdda / 2
