@@ -51,6 +51,10 @@ At that rate a full loop run takes about 7 hours on one thread, and the
 and supply benches therefore stop at a 5-minute limit in CI, and their rows
 stay pending.
 
+The whole of .ci/run at commit 8c4556a, in a fresh clone on 8 cores, took
+about 25 minutes; its spec check took 1,081 s, most of it the 17 loop,
+wake-up and supply runs stopping at their 5-minute limit.
+
 2 What was tried
 ================
 

@@ -23,7 +23,7 @@ paper 19.8).
      Rp1 rsil       Rp2 rsil                   │            │
         s1             s2      pd drive sense chop blank    │ dout
         └──► gm ──► chopper ──► integrator ──► comparator ──┘
-             (isolbox pair,  (chop = sense    (folded cascode,   (StrongARM,
+             (folded,        (chop = sense    (folded cascode,   (StrongARM,
               CT CMFB)        XNOR ref,        SC CMFB, C_int     SR latch,
                               blank state)     150 pF a side)     level-down)
  bias: iref 10 uA from the bench, opened in power-down, mirrored to every block
