@@ -206,7 +206,6 @@ let ota_pm_deg = 180 + loop_phase
 let ota_ugf_mhz = ugf_hz / 1e6
 print ota_pm_deg ota_ugf_mhz loop_gain_1k_db
 
-
 * ---- common-mode loop gain --------------------------------------------------
 alter @vinjp[acmag] = 0
 alter @vinjn[acmag] = 0
