@@ -9,8 +9,9 @@ module heiss_ctrl_tb;
     localparam int TICKS      = 1440;
     localparam int HALF       = 720;
     localparam int SLOT       = 48;
-    localparam int STROBE     = 1416;
-    localparam int STROBE_LEN = 12;
+    localparam int STROBE     = 1347;
+    localparam int STROBE_LEN = 45;
+    localparam int WINDOW_MAX = 2;
     localparam real PI        = 3.14159265358979;
 
     logic        clk = 1'b0;
@@ -26,6 +27,9 @@ module heiss_ctrl_tb;
 
     int failures        = 0;
     int unknown_outputs = 0;
+    int window_worst    = 0;
+    int windows_checked = 0;
+    int seed            = 1;
 
     always #37.5 clk = ~clk;
 
@@ -70,7 +74,7 @@ module heiss_ctrl_tb;
     // ------------------------------------------------------------------------
 
     // mode 0: first-order loop model at thermal phase `phase`
-    // mode 1: decisions always 0; mode 2: always 1
+    // mode 1: decisions always 0; mode 2: always 1; mode 3: random
     task automatic conversion(input int log2_osr, input int mode, input real phase);
         int   periods;
         int   count;
@@ -88,8 +92,13 @@ module heiss_ctrl_tb;
         int   edge_dir [2];
         int   edge_seen [2];
         int   expected47;
-        bit   previous_chop;
         bit   decision;
+        bit   previous_strobe;
+        bit   previous_int_rst;
+        bit   window_open;
+        int   window_sum;
+        int   window_size;
+        int   windows;
 
         periods  = 1 << log2_osr;
         osr_log2 = log2_osr[3:0];
@@ -97,6 +106,11 @@ module heiss_ctrl_tb;
         edge_seen = '{0, 0};
         state    = 0.0;
         decision = 1'b0;
+        previous_strobe  = 1'b0;
+        previous_int_rst = 1'b0;
+        window_open      = 1'b0;
+        window_sum       = 0;
+        windows          = 0;
 
         // Undecided until the first strobe, as a comparator that wakes up
         // with no input could be.
@@ -142,7 +156,7 @@ module heiss_ctrl_tb;
                 fail($sformatf("sense at period %0d tick %0d", period, tick));
             if (chop !== want_chop)
                 fail($sformatf("chop at period %0d tick %0d", period, tick));
-            if (blank !== (tick % SLOT == SLOT - 1 || tick % SLOT == 0))
+            if (blank !== (tick % SLOT < 2))
                 fail($sformatf("blank at tick %0d", tick));
             if (strobe !== (period >= 2 && tick >= STROBE && tick < STROBE + STROBE_LEN))
                 fail($sformatf("strobe at period %0d tick %0d", period, tick));
@@ -163,6 +177,28 @@ module heiss_ctrl_tb;
                 edge_seen[level] = 1;
             end
 
+            // The gm offset must also pair out over every decision window,
+            // from the release of int_rst or a strobe to the next strobe. The
+            // sum is taken from chop, which is sense x ref as +1 or -1.
+            if ((strobe && !previous_strobe) || (!int_rst && previous_int_rst)) begin
+                if (window_open) begin
+                    window_size = window_sum < 0 ? -window_sum : window_sum;
+                    windows++;
+                    windows_checked++;
+                    if (window_size > window_worst)
+                        window_worst = window_size;
+                    if (window_size > WINDOW_MAX)
+                        fail($sformatf("sense x ref sums to %0d over the window ending at period %0d tick %0d",
+                                       window_sum, period, tick));
+                end
+                window_open = 1'b1;
+                window_sum  = 0;
+            end
+            if (window_open && !blank)
+                window_sum += chop ? 1 : -1;
+            previous_strobe  = strobe;
+            previous_int_rst = int_rst;
+
             // loop model: the integrator takes -r(t) sin(theta - phase)
             if (period >= 2 || (period == 1 && tick >= STROBE)) begin
                 delay = fall * 360.0 / TICKS - 90.0;
@@ -172,11 +208,15 @@ module heiss_ctrl_tb;
                 case (mode)
                     0: decision = state > 0.0;
                     1: decision = 1'b0;
-                    default: decision = 1'b1;
+                    2: decision = 1'b1;
+                    default: decision = $urandom(seed) % 2;
                 endcase
                 dout = decision;
             end
         end
+
+        if (windows != periods)
+            fail($sformatf("%0d decision windows closed in %0d periods", windows, periods));
 
         repeat (3) @(posedge clk);
         #1;
@@ -210,7 +250,10 @@ module heiss_ctrl_tb;
         conversion(6, 0, 47.0);
         conversion(5, 1, 45.0);
         conversion(5, 2, 45.0);
+        conversion(5, 3, 45.0);
+        conversion(6, 3, 45.0);
 
+        $display("decision windows: %0d checked, largest |sense x ref| %0d ticks", windows_checked, window_worst);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
