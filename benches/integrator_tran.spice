@@ -37,11 +37,13 @@ Cinn   outn   0   50f
 * The same cmim device, charged by the differential current, gives the
 * expected slope at each corner.
 Iref   0      ref PWL(0 0 60u 0 60.01u 2u 100u 2u 100.01u 0)
-XCref  ref    0   cap_cmim w=316.2u l=316.2u
+XCref  ref    0   cap_cmim w=336.7u l=336.7u
 Rref   ref    0   1T
 
 .control
-save i(vdd) v(vdda) v(outp) v(outn) v(ref) v(xdut.p1) v(xdut.p2)
+save i(vdd) v(vdda) v(phi) v(outp) v(outn) v(ref) v(xdut.p1) v(xdut.p2)
+save v(xdut.blankb) v(xdut.blankm) v(xdut.blank) v(xdut.p1b) v(xdut.p1m) v(xdut.p1bdelay)
+save v(xdut.p2b) v(xdut.p2m) v(xdut.p2delay) v(xdut.pdb) v(xdut.rstb)
 tran 5n 182u
 
 let vdiff = v(outp) - v(outn)
@@ -61,10 +63,41 @@ meas tran p1_fall when v(xdut.p1)=$&half fall=1 from=40u
 meas tran p2_rise when v(xdut.p2)=$&half rise=1 from=40u
 meas tran p2_fall when v(xdut.p2)=$&half fall=1 from=40u
 meas tran p1_rise when v(xdut.p1)=$&half rise=1 from=p2_fall
+meas tran blank_rise when v(phi)=$&half rise=1 from=40u
+meas tran blank_fall when v(phi)=$&half fall=1 from=40u
 let gap_rise_ns = (p2_rise - p1_fall) * 1e9
 let gap_fall_ns = (p1_rise - p2_fall) * 1e9
 let share_ns = (p2_fall - p2_rise) * 1e9
-print gap_rise_ns gap_fall_ns share_ns
+let share_start_ns = (p2_rise - blank_rise) * 1e9
+let share_end_ns = (p2_fall - blank_fall) * 1e9
+print gap_rise_ns gap_fall_ns share_ns share_start_ns share_end_ns
+
+* ---- rail excursions --------------------------------------------------------
+* Lowest voltage, and highest voltage above vdda, of the phase and control
+* nodes over the whole run. A node kicked outside the rails is where a failed
+* Newton solve starts.
+let lowest = v(vdda)[0]
+let highest = -v(vdda)[0]
+foreach node blankb blankm blank p1 p1b p1m p1bdelay p2 p2b p2m p2delay
+  let low = vecmin(v(xdut.$node))
+  let high = vecmax(v(xdut.$node) - v(vdda))
+  let lowest = (lowest + low - abs(lowest - low)) / 2
+  let highest = (highest + high + abs(highest - high)) / 2
+end
+let phase_lowest_v = lowest
+let phase_over_vdda_v = highest
+
+let lowest = v(vdda)[0]
+let highest = -v(vdda)[0]
+foreach node pdb rstb
+  let low = vecmin(v(xdut.$node))
+  let high = vecmax(v(xdut.$node) - v(vdda))
+  let lowest = (lowest + low - abs(lowest - low)) / 2
+  let highest = (highest + high + abs(highest - high)) / 2
+end
+let control_lowest_v = lowest
+let control_over_vdda_v = highest
+print phase_lowest_v phase_over_vdda_v control_lowest_v control_over_vdda_v
 
 * ---- output common mode -----------------------------------------------------
 meas tran cm_end avg vcm from=55u to=58.6u

@@ -40,12 +40,12 @@ Ckick  kick   xdut.cmfb 0.24p
 * The CMFB loop is opened at the sink gates.
 Iibr   vdda   ibr 10u
 Xotar  vdda 0 ibr 0 vdda rgpin rgnin routp routn rctlin ota
-XCrp   rgp    routn cap_cmim w=316.2u l=316.2u
-XCrn   rgn    routp cap_cmim w=316.2u l=316.2u
+XCrp   rgp    routn cap_cmim w=336.7u l=336.7u
+XCrn   rgn    routp cap_cmim w=336.7u l=336.7u
 XCcp   rctl   routp cap_cmim w=18.3u l=18.3u
 XCcn   rctl   routn cap_cmim w=18.3u l=18.3u
-XCWrp  routp  0   cparasitic c=1.5p
-XCWrn  routn  0   cparasitic c=1.5p
+XCWrp  routp  0   cparasitic c=1.7p
+XCWrn  routn  0   cparasitic c=1.7p
 XCWgp  rgp    0   cparasitic c=50f
 XCWgn  rgn    0   cparasitic c=50f
 Crlp   routp  0   50f
@@ -62,9 +62,10 @@ Rrdp   rgp    routn 1G
 Rrdn   rgn    routp 1G
 
 * The control node has no DC path either. Its settled level is applied
-* through 1 Tohm.
+* through 1 TH, a short at DC so the operating point converges without the
+* transient fallback, and above 6e15 ohm from 1 kHz up.
 Bctl   ctlset 0   V = v(ibr) + (v(routp)+v(routn))/2 - v(vdda)/2
-Rctl   rctl   ctlset 1T
+Lctl   rctl   ctlset 1e12
 
 * injection
 Vinjp  rgpin  rgp    DC 0 AC 0.5
@@ -106,13 +107,13 @@ Rgc6  0  g_blankb1  1k
 
 * ---- load: chopper into integrator virtual grounds -------------------------
 
-* Each virtual ground sees C_int of 150 pF to its OTA output, an AC ground
+* Each virtual ground sees C_int of 170 pF to its OTA output, an AC ground
 * for common mode while the integrator's SC CMFB holds that output, plus
 * 0.3 pF of OTA input and 50 fF of wire.
 .subckt vgload vdda chop chopb blank blankb gp gn
 XCH   vdda 0 chop chopb blank blankb gp gn vgp vgn chopper
-Cip   vgp  0    150p
-Cin   vgn  0    150p
+Cip   vgp  0    170p
+Cin   vgn  0    170p
 XCW1  vgp  0    cparasitic c=0.35p
 XCW2  vgn  0    cparasitic c=0.35p
 .ends vgload
@@ -192,7 +193,8 @@ op
 let fold_headroom_v = v(vdda) - v(xotar.foldp)
 let sink_headroom_v = v(xotar.sinkp)
 let ota_offset_mv = abs(v(rgpin) - v(rgnin)) * 1000
-print fold_headroom_v sink_headroom_v ota_offset_mv
+let replica_cm_error_mv = abs((v(routp) + v(routn)) / 2 - v(vdda) / 2) * 1000
+print fold_headroom_v sink_headroom_v ota_offset_mv replica_cm_error_mv
 
 * ---- differential loop gain -------------------------------------------------
 ac dec 40 1k 1G

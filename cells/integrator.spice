@@ -11,10 +11,10 @@ Xota vdda vss ib pd pdb vgp vgn outp outn cmfb ota
 * ---- integrating capacitors -------------------------------------------------
 * Top plates face the virtual grounds, so the bottom plate's substrate load
 * sits on the low-impedance OTA outputs.
-XC1  vgp    outn   cap_cmim   w=316.2u l=316.2u $ 150 pF, 120 pC swing at ff_hot
-XC2  vgn    outp   cap_cmim   w=316.2u l=316.2u $ 150 pF
-XCW1 outp   vss    cparasitic c=1.5p            $ C_int bottom plate
-XCW2 outn   vss    cparasitic c=1.5p            $ C_int bottom plate
+XC1  vgp    outn   cap_cmim   w=336.7u l=336.7u $ 170 pF, 131 pC is 0.86 V at ff_hot and bcs
+XC2  vgn    outp   cap_cmim   w=336.7u l=336.7u $ 170 pF
+XCW1 outp   vss    cparasitic c=1.7p            $ C_int bottom plate
+XCW2 outn   vss    cparasitic c=1.7p            $ C_int bottom plate
 XCW3 vgp    vss    cparasitic c=50f
 XCW4 vgn    vss    cparasitic c=50f
 
@@ -25,36 +25,41 @@ XM3  rstb   rst    vss    vss    sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 as=0.204p 
 XM4  rstb   rst    vdda   vdda   sg13_hv_pmos w=1.2u l=0.4u  ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * ---- non-overlapping phases -------------------------------------------------
-* phi is gated by pd, so a clock that runs on in power-down draws no current
-* in the slow delay chain.
-XM5  phib   phi    vss    vss    sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM6  phib   phi    vdda   vdda   sg13_hv_pmos w=1.2u l=0.4u  ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XM7  phig   phib   vss    vss    sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM8  phig   pd     vss    vss    sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM9  gatem  phib   vdda   vdda   sg13_hv_pmos w=2u   l=0.4u  ng=1 m=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XM10 phig   pd     gatem  vdda   sg13_hv_pmos w=2u   l=0.4u  ng=1 m=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+* Each phase is gated by a slow copy of the other. The slow input of each
+* stack sits at the output, so no stack node is left alone at a rail when its
+* gate turns off. The nMOS of p1 and the pMOS of p2 open first, which keeps
+* the CMFB's charge injection low. pd holds blankb high, so nothing toggles
+* in power-down.
+XM5  blankb   phi      blankm   vss      sg13_hv_nmos w=1.2u l=0.45u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM6  blankm   pdb      vss      vss      sg13_hv_nmos w=1.2u l=0.45u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM7  blankb   phi      vdda     vdda     sg13_hv_pmos w=1.2u l=0.4u  ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM8  blankb   pdb      vdda     vdda     sg13_hv_pmos w=1.2u l=0.4u  ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM9  blank    blankb   vss      vss      sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM10 blank    blankb   vdda     vdda     sg13_hv_pmos w=1.2u l=0.4u  ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-* delay chain
-XM11 phid1  phig   vss    vss    sg13_hv_nmos w=0.6u l=8u    ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ slow, sets the gap
-XM12 phid1  phig   vdda   vdda   sg13_hv_pmos w=1.2u l=8u    ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ slow, sets the gap
-XM13 phid   phid1  vss    vss    sg13_hv_nmos w=0.6u l=8u    ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ slow, sets the gap
-XM14 phid   phid1  vdda   vdda   sg13_hv_pmos w=1.2u l=8u    ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ slow, sets the gap
+* sample phase p1 = nor(blank, p2delay)
+XM11 p1       blank    vss      vss      sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM12 p1       p2delay  vss      vss      sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM13 p1m      blank    vdda     vdda     sg13_hv_pmos w=1.2u l=0.4u  ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM14 p1       p2delay  p1m      vdda     sg13_hv_pmos w=1.2u l=0.4u  ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM15 p1b      p1       vss      vss      sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM16 p1b      p1       vdda     vdda     sg13_hv_pmos w=1.2u l=0.4u  ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-* sample phase p1 = nor(phig, phid)
-XM15 p1     phig   vss    vss    sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM16 p1     phid   vss    vss    sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM17 norm   phig   vdda   vdda   sg13_hv_pmos w=2u   l=0.4u  ng=1 m=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XM18 p1     phid   norm   vdda   sg13_hv_pmos w=2u   l=0.4u  ng=1 m=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XM19 p1b    p1     vss    vss    sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM20 p1b    p1     vdda   vdda   sg13_hv_pmos w=1.2u l=0.4u  ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* share phase p2 = and(blank, p1bdelay)
+XM17 p2b      p1bdelay p2m      vss      sg13_hv_nmos w=1.2u l=0.45u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM18 p2m      blank    vss      vss      sg13_hv_nmos w=1.2u l=0.45u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM19 p2b      blank    vdda     vdda     sg13_hv_pmos w=1.2u l=0.4u  ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM20 p2b      p1bdelay vdda     vdda     sg13_hv_pmos w=1.2u l=0.4u  ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM21 p2       p2b      vss      vss      sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM22 p2       p2b      vdda     vdda     sg13_hv_pmos w=1.2u l=0.4u  ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-* share phase p2 = and(phig, phid)
-XM21 p2b    phig   nandm  vss    sg13_hv_nmos w=1.2u l=0.45u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XM22 nandm  phid   vss    vss    sg13_hv_nmos w=1.2u l=0.45u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XM23 p2b    phig   vdda   vdda   sg13_hv_pmos w=1.2u l=0.4u  ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XM24 p2b    phid   vdda   vdda   sg13_hv_pmos w=1.2u l=0.4u  ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XM25 p2     p2b    vss    vss    sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM26 p2     p2b    vdda   vdda   sg13_hv_pmos w=1.2u l=0.4u  ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* gap delays
+XM23 p1bdelay p1       vss      vss      sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, sets the gap
+XM24 p1bdelay p1       vdda     vdda     sg13_hv_pmos w=0.6u l=0.4u  ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ weak, sets the gap
+XM25 p2delay  p2b      vss      vss      sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, sets the gap
+XM26 p2delay  p2b      vdda     vdda     sg13_hv_pmos w=0.6u l=0.4u  ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ weak, sets the gap
+XC8  p1bdelay vss      cap_cmim   w=10u    l=10u    $ 150 fF, about 2 ns
+XC9  p2delay  vss      cap_cmim   w=10u    l=10u    $ 150 fF, about 2 ns
 
 * ---- common-mode reference --------------------------------------------------
 * Two equal pMOS diodes, each with its bulk on its source, split vdda in half.
