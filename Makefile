@@ -9,7 +9,7 @@ PYTHON   ?= python3
 
 COSIM_SOURCES := tb/heiss_cosim.sv rtl/heiss_ctrl.sv
 
-.PHONY: all rtl logic loop test clean
+.PHONY: all rtl logic loop accuracy test clean
 
 all: rtl
 
@@ -43,6 +43,19 @@ logic:
 loop: rtl
 	sed '/^name    = "loop"/,/^minutes/s/^minutes = .*/minutes = 600/' $(CONFIG) > $(BUILD)/heiss_phase_loop.toml
 	signoff sim $(BUILD)/heiss_phase_loop.toml loop --corner tt --samples 0
+
+# ----------------------------------------------------------------------------
+# Simulator settings of the long decks against a tight run
+# ----------------------------------------------------------------------------
+
+# The first three decisions at tt with the loop decks' settings and again with
+# trtol 1 and a 10 ns maximum step. Outside CI; the result is recorded in
+# doc/run_record.rst.
+accuracy: rtl
+	mkdir -p $(BUILD)
+	cp $(CONFIG) $(BUILD)/heiss_phase_accuracy.toml
+	printf '\n[[bench]]\nname    = "settle"\ndeck    = "benches/settle.spice"\nminutes = 120\n' >> $(BUILD)/heiss_phase_accuracy.toml
+	signoff sim $(BUILD)/heiss_phase_accuracy.toml settle --corner tt --samples 0
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -10,9 +10,9 @@ Vdda  vdda  0 {vdd}
 Iib   vdda  ib 10u
 
 * ---- controls through 1 kohm, code 0 ----
-Rpd   pd    0    1k
-Ren   en    vdda 1k
+Roff  off   0    1k
 Ron   on    vdda 1k
+Ronb  onb   0    1k
 Rt0   t0    0    1k
 Rt1   t1    0    1k
 Rt2   t2    0    1k
@@ -21,7 +21,7 @@ Rt4   t4    0    1k
 Rt5   t5    0    1k
 
 * ---- sink under test ----
-Xdut  vdda 0 ib pd en on out t0 t1 t2 t3 t4 t5 drive_sink
+Xdut  vdda 0 ib off on onb out t0 t1 t2 t3 t4 t5 drive_sink
 
 * ---- wire with 0.5 mA of sense current ----
 Vmeas hw    out   0

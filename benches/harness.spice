@@ -11,16 +11,24 @@
 * Supplies
 * ----------------------------------------------------------------------------
 
-* The macro has no defined operating point in power-down with every supply
-* up (isolated wells, SC CMFB), so the benches power up from zero with uic.
+* The benches start from the operating point in power-down with every supply
+* up, as the macro waits in the chip. Several nodes of the powered-down macro
+* have no DC path but through off devices and the resistor models' internal
+* nodes, so 1 Tohm from every node to ground keeps that operating point
+* solvable. It adds about 3 pA per node at vdda.
 * The wires hang on their own source at vdda so that the readout current
 * can be told apart from the drive and sense currents.
-.param t_ramp = 1u
-Vdda    vdda_src  0  pwl(0 0 {t_ramp} {vdd})
+.options rshunt=1e12
+
+* ngspice cuts trtol to 1 for the XSPICE devices, which doubles the time points
+* of the whole deck. trtol 20 was checked against a tight run (make accuracy).
+.options xtrtol=20 klu
+
+Vdda    vdda_src  0  {vdd}
 Rdda    vdda_src  vdda  0.2
-Vwire   vwire_src 0  pwl(0 0 {t_ramp} {vdd})
+Vwire   vwire_src 0  {vdd}
 Rwire   vwire_src vwire 0.2
-Vcore   vcore_src 0  pwl(0 0 {t_ramp} {vcore})
+Vcore   vcore_src 0  {vcore}
 Rcore   vcore_src vcore 0.5
 
 * ----------------------------------------------------------------------------
@@ -38,7 +46,7 @@ Rb2  hw2   pad2 0.5
 
 * Only the output device hangs on vdda; its current stops when the macro
 * opens iref in power-down.
-Vref_sup  ref_sup 0  pwl(0 0 {t_ramp} {vdd})
+Vref_sup  ref_sup 0  {vdd}
 Iref_in   ref_gate 0  10u
 XMref_in  ref_gate ref_gate ref_sup ref_sup sg13_hv_pmos w=4u l=4u as=2p ad=2p ps=9u pd=9u
 XMref_out iref_pin ref_gate vdda vdda sg13_hv_pmos w=4u l=4u as=2p ad=2p ps=9u pd=9u
@@ -56,11 +64,15 @@ Actl     [dout_d]
 
 Acore    [drive_d sense_d chop_d blank_d strobe_d rst_d]
 +        [drive_o sense_o chop_o blank_o strobe_o rst_o]  core_out
-.model core_out dac_bridge out_low=0 out_high={vcore} out_undef={vcore / 2} t_rise=1n t_fall=1n
+* 5 ns edges, as a core driver at the end of its route gives them. With 1 ns
+* ramps the deck stopped with "timestep too small" at some controller edges.
+.model core_out dac_bridge out_low=0 out_high={vcore} out_undef={vcore / 2} t_rise=5n t_fall=5n
 
-* power-down leaves the controller inverted
-Apd      [awake_d]  [pd_o]  core_out_inverted
-.model core_out_inverted dac_bridge out_low={vcore} out_high=0 out_undef={vcore / 2} t_rise=1n t_fall=1n
+* The controller's power-down leaves it inverted, so the bench inverts it back
+* behind a plain bridge. A bridge with out_low above out_high jumps its whole
+* swing in one step.
+Aawake   [awake_d]  [awake_o]  core_out
+Bpd      pd_o  0  V = v(vcore) - v(awake_o)
 
 * core output drivers and routing
 Rpd      pd_o     pd       1k
@@ -89,4 +101,4 @@ Xdut  vdda 0 vcore iref_pin pad1 pad2
 +     trim_b_0  trim_b_1  trim_b_2  trim_b_3  trim_b_4  trim_b_5
 +     trim_c_0  trim_c_1  trim_c_2  trim_c_3  trim_c_4  trim_c_5
 +     en_hi en_hi  heiss_phase
-Ven   en_hi 0  pwl(0 0 {t_ramp} {vdd})
+Ven   en_hi 0  {vdd}

@@ -13,12 +13,19 @@ loop: whole macro tracking the bench transducer over 32 drive periods
 .param period   = {1440 / 13.3344e6}
 .param t_wake   = 2.1u
 .param t_count  = {t_wake + 2 * period}
-.param t_end    = {t_wake + 34 * period + 2u}
+.param t_end    = {t_wake + 34 * period + 3u}
 
 .save v(done) v(over) v(n47_0) v(n47_1) v(n47_2) v(n47_3) v(n47_4) v(n47_5)
-+     v(xdut.int_p) v(xdut.int_n)
++     v(xdut.int_p) v(xdut.int_n) v(strobe) v(dout)
 
-.tran 1u {t_end + 1u} 0 1u uic
+.tran 1u {t_end + 1u} 0 1u
+
+* The trace feeds the datasheet's plot of the integrator outputs.
+.control
+run
+rusage trantime tranpoints traniter
+wrdata loop_trace v(xdut.int_p) v(xdut.int_n) v(strobe) v(dout)
+.endc
 
 * ----------------------------------------------------------------------------
 * Count of integrated 47-degree references

@@ -10,7 +10,7 @@ pd: supply current of the macro held in power-down
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/heiss_cosim.vvp" "+start_ns=1000000"] delay=2u
 
 .save i(Vdda) i(Vwire) i(Vcore)
-.tran 0.1u 40u uic
+.tran 0.1u 40u
 
 * Sink leakage reaches vdda through the wires, so both sources count.
 .meas tran i_vdda  avg i(Vdda)  from=20u to=40u

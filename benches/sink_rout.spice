@@ -14,10 +14,10 @@ Iibd  vdda  ibd 10u
 Iibs  vdda  ibs 10u
 
 * ---- static controls through 1 kohm, code 32 or 33 ----
-Vpd   pds   0    {pdon*vdd}
-Rpd   pd    pds  1k
-Ren   en    vdda 1k
+Voff  offs  0    {pdon*vdd}
+Roff  off   offs 1k
 Ron   on    vdda 1k
+Ronb  onb   0    1k
 Vt0   t0s   0    {code0*vdd}
 Rt0   t0    t0s  1k
 Rt1   t1    0    1k
@@ -31,6 +31,8 @@ Vsel  sels  0 pwl(0 {vdd} 50u {vdd} {50u+tr} 0 100u 0 {100u+tr} {vdd} 103.6u {vd
 +                 107.2u 0 {107.2u+tr} {vdd} 110.8u {vdd} {110.8u+tr} 0 114.4u 0 {114.4u+tr} {vdd})
 Vsadj sela  sels 0
 Rsel  sel   sela 1k
+Bselb selbs 0    V = v(vdda) - v(sela)
+Rselb selb  selbs 1k
 
 * ---- output voltages: 0.55 V and 0.1 V below vdda, then 0.3 V ----
 Vo1   vdda  o1s  ac 1 pwl(0 0.55 25u 0.55 {25u+tw} 0.1 50u 0.1 {50u+tw} 0.3)
@@ -43,8 +45,8 @@ Vdo   vdda  dos  0.4
 Vmd   dos   outd 0
 
 * ---- sinks under test ----
-Xdrv  vdda 0 ibd pd en on outd t0 t1 t2 t3 t4 t5 drive_sink
-Xsns  vdda 0 ibs pd en sel out1 out0 t0 t1 t2 t3 t4 t5 sense_sink
+Xdrv  vdda 0 ibd off on onb outd t0 t1 t2 t3 t4 t5 drive_sink
+Xsns  vdda 0 ibs off sel selb out1 out0 t0 t1 t2 t3 t4 t5 sense_sink
 
 .tran 10n 120u 0 50n
 

@@ -14,7 +14,12 @@ supply: readout current of the running macro, drive and sense excluded
 .param t_to    = {t_from + 2 * period}
 
 .save i(Vdda) i(Vwire) i(Vcore) v(xdut.drive_h)
-.tran 1u {t_to + 1u} 0 1u uic
+.tran 1u {t_to + 1u} 0 1u
+
+.control
+run
+rusage trantime tranpoints traniter
+.endc
 
 * The sinks' currents all return through the wires and Rp1, Rp2 to Vwire,
 * except the drive current that is dumped to vdda while the drive is off.

@@ -11,10 +11,11 @@ wakeup: power-down release to settled bias, common modes and first decision
 
 .save v(pd) v(strobe) v(xdut.ib_gm) v(xdut.ib_ota) v(xdut.ib_a)
 +     v(xdut.int_p) v(xdut.int_n) v(xdut.vg_p) v(xdut.vg_n)
-.tran 0.2u 420u 0 1u uic
+.tran 0.2u 420u 0 1u
 
 .control
 run
+rusage trantime tranpoints traniter
 
 * power-down release and first strobe, at the macro pins
 meas tran t_release when v(pd)=0.6 fall=1

@@ -13,11 +13,14 @@
 .param f_pole      = {f_drive / tan(thermal_phase * 3.14159265358979 / 180)}
 .param cth         = {1 / (2 * 3.14159265358979 * f_pole * rth)}
 
+* The rise is limited inside the resistance, so that the operating point in
+* power-down, where no current flows, cannot settle on a negative resistance.
+
 * electrical
-Bwire   top  bottom  I = V(top, bottom) / (r0 * (1 + alpha * (temper + V(rise) - 27)))
+Bwire   top  bottom  I = V(top, bottom) / (r0 * (1 + alpha * (temper + limit(V(rise), -50, 500) - 27)))
 
 * thermal
-Bheat   0    rise    I = V(top, bottom) * V(top, bottom) / (r0 * (1 + alpha * (temper + V(rise) - 27)))
+Bheat   0    rise    I = V(top, bottom) * V(top, bottom) / (r0 * (1 + alpha * (temper + limit(V(rise), -50, 500) - 27)))
 Rth     rise 0       {rth}
 Cth     rise 0       {cth}
 .ends hot_wire

@@ -2,24 +2,14 @@
 * drive_sink.spice    cascoded 2.5 mA wire sink, trim DAC, steering
 * ============================================================================
 
-.subckt drive_sink vdda vss ib pd en on out t0 t1 t2 t3 t4 t5
-
-* ---- enable logic ----
-XL1   enb   en    vdda  vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1 m=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XL2   enb   en    vss   vss   sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XL3   nor1  pd    vdda  vdda  sg13_hv_pmos w=2u   l=0.4u  ng=1 m=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XL4   act   enb   nor1  vdda  sg13_hv_pmos w=2u   l=0.4u  ng=1 m=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XL5   act   pd    vss   vss   sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XL6   act   enb   vss   vss   sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XL7   actb  act   vdda  vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1 m=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XL8   actb  act   vss   vss   sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+.subckt drive_sink vdda vss ib off on onb out t0 t1 t2 t3 t4 t5
 
 * ---- reference, stacked diodes ----
-XMS   vcn   actb  ib    vdda  sg13_hv_pmos w=2u   l=0.4u  ng=1 m=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ no ib drawn when off
+XMS   vcn   off   ib    vdda  sg13_hv_pmos w=2u   l=0.4u  ng=1 m=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ no ib drawn when off
 XMRC  vcn   vcn   vbn   vss   sg13_hv_nmos w=4u   l=0.5u  ng=1 m=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ cascode unit, one per 10 uA
 XMR   vbn   vbn   vss   vss   sg13_hv_nmos w=4u   l=2u    ng=1 m=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ mirror unit, 10 uA
-XMD1  vcn   actb  vss   vss   sg13_hv_nmos w=1u   l=0.45u ng=1 m=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XMD2  vbn   actb  vss   vss   sg13_hv_nmos w=1u   l=0.45u ng=1 m=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMD1  vcn   off   vss   vss   sg13_hv_nmos w=1u   l=0.45u ng=1 m=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMD2  vbn   off   vss   vss   sg13_hv_nmos w=1u   l=0.45u ng=1 m=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
 * ---- mirror segments, 10 uA a unit ----
 XMB   nbase vbn   vss   vss   sg13_hv_nmos w=4u   l=2u    ng=1 m=218 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  $ 0.872 of nominal
@@ -42,19 +32,12 @@ XS5   nb5   t5    nsum  vss   sg13_hv_nmos w=1u   l=0.45u ng=1 m=32 as=0.34p  ad
 * ---- cascode ----
 XMC   ncs   vcn   nsum  vss   sg13_hv_nmos w=4u   l=0.5u  ng=1 m=250 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  $ unit density at 2.5 mA
 
-* ---- steering, make before break ----
-XL9   onb   on    vdda  vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1 m=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XL10  onb   on    vss   vss   sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XL11  gout  onb   vdda  vdda  sg13_hv_pmos w=4u   l=0.4u  ng=1 m=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ drives 240 um of gate
-XL12  gout  gdump vdda  vdda  sg13_hv_pmos w=4u   l=0.4u  ng=1 m=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XL13  gout  onb   na1   vss   sg13_hv_nmos w=4u   l=0.45u ng=1 m=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XL14  na1   gdump vss   vss   sg13_hv_nmos w=4u   l=0.45u ng=1 m=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XL15  gdump on    vdda  vdda  sg13_hv_pmos w=4u   l=0.4u  ng=1 m=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XL16  gdump gout  vdda  vdda  sg13_hv_pmos w=4u   l=0.4u  ng=1 m=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XL17  gdump on    na2   vss   sg13_hv_nmos w=4u   l=0.45u ng=1 m=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XL18  na2   gout  vss   vss   sg13_hv_nmos w=4u   l=0.45u ng=1 m=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XMON  out   gout  ncs   vss   sg13_hv_nmos w=240u l=0.45u ng=8 m=1 as=48p    ad=48p    ps=260u   pd=260u   $ saturated 0.55 V below vdda
-XMDP  vdda  gdump ncs   vss   sg13_hv_nmos w=240u l=0.45u ng=8 m=1 as=48p    ad=48p    ps=260u   pd=260u   $ same as the output switch
+* ---- steering ----
+* The level shifter's complementary outputs drive the switch gates directly.
+* Its latch raises one output before the other falls, so both switches
+* overlap briefly on either edge and ncs never floats.
+XMON  out   on    ncs   vss   sg13_hv_nmos w=240u l=0.45u ng=8 m=1 as=48p    ad=48p    ps=260u   pd=260u   $ saturated 0.55 V below vdda
+XMDP  vdda  onb   ncs   vss   sg13_hv_nmos w=240u l=0.45u ng=8 m=1 as=48p    ad=48p    ps=260u   pd=260u   $ same as the output switch
 
 * ---- wire to the pad ----
 XCW1  out   vss   cparasitic c=100f

@@ -33,17 +33,27 @@ Xbias  vdda vss iref pd_h pd_hb ib_d1 ib_d2 ib_a ib_b ib_c ib_gm ib_ota  bias
 * Drive and sense sinks
 * ----------------------------------------------------------------------------
 
-Xd1  vdda vss ib_d1 pd_h en_drive drive_h hw1
+* sink enables, off in power-down or when the enable pin is low
+XEd1  off_drive en_drive vdda vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XEd2  off_drive pd_hb    vdda vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XEd3  off_drive en_drive ed   vss   sg13_hv_nmos w=1u   l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XEd4  ed        pd_hb    vss  vss   sg13_hv_nmos w=1u   l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XEs1  off_sense en_sense vdda vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XEs2  off_sense pd_hb    vdda vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XEs3  off_sense en_sense es   vss   sg13_hv_nmos w=1u   l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XEs4  es        pd_hb    vss  vss   sg13_hv_nmos w=1u   l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+Xd1  vdda vss ib_d1 off_drive drive_h drive_hb hw1
 +    trim_d1_0 trim_d1_1 trim_d1_2 trim_d1_3 trim_d1_4 trim_d1_5  drive_sink
-Xd2  vdda vss ib_d2 pd_h en_drive drive_h hw2
+Xd2  vdda vss ib_d2 off_drive drive_h drive_hb hw2
 +    trim_d2_0 trim_d2_1 trim_d2_2 trim_d2_3 trim_d2_4 trim_d2_5  drive_sink
 
 * A reads both wires out of phase; B and C draw their baseline through Rp1, Rp2
-Xa   vdda vss ib_a pd_h en_sense sense_h hw1 hw2
+Xa   vdda vss ib_a off_sense sense_h sense_hb hw1 hw2
 +    trim_a_0 trim_a_1 trim_a_2 trim_a_3 trim_a_4 trim_a_5  sense_sink
-Xb   vdda vss ib_b pd_h en_sense sense_h hw1 s1
+Xb   vdda vss ib_b off_sense sense_h sense_hb hw1 s1
 +    trim_b_0 trim_b_1 trim_b_2 trim_b_3 trim_b_4 trim_b_5  sense_sink
-Xc   vdda vss ib_c pd_h en_sense sense_h s2 hw2
+Xc   vdda vss ib_c off_sense sense_h sense_hb s2 hw2
 +    trim_c_0 trim_c_1 trim_c_2 trim_c_3 trim_c_4 trim_c_5  sense_sink
 
 * ----------------------------------------------------------------------------

@@ -2,24 +2,14 @@
 * sense_sink.spice    cascoded 0.5 mA sink, trim DAC, two-way steering
 * ============================================================================
 
-.subckt sense_sink vdda vss ib pd en sel out1 out0 t0 t1 t2 t3 t4 t5
-
-* ---- enable logic ----
-XL1   enb   en    vdda  vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1 m=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XL2   enb   en    vss   vss   sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XL3   nor1  pd    vdda  vdda  sg13_hv_pmos w=2u   l=0.4u  ng=1 m=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XL4   act   enb   nor1  vdda  sg13_hv_pmos w=2u   l=0.4u  ng=1 m=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XL5   act   pd    vss   vss   sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XL6   act   enb   vss   vss   sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XL7   actb  act   vdda  vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1 m=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XL8   actb  act   vss   vss   sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+.subckt sense_sink vdda vss ib off sel selb out1 out0 t0 t1 t2 t3 t4 t5
 
 * ---- reference, stacked diodes ----
-XMS   vcn   actb  ib    vdda  sg13_hv_pmos w=2u   l=0.4u  ng=1 m=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ no ib drawn when off
+XMS   vcn   off   ib    vdda  sg13_hv_pmos w=2u   l=0.4u  ng=1 m=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ no ib drawn when off
 XMRC  vcn   vcn   vbn   vss   sg13_hv_nmos w=1u   l=0.5u  ng=1 m=5 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ five cascode units
 XMR   vbn   vbn   vss   vss   sg13_hv_nmos w=1u   l=2u    ng=1 m=5 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ five mirror units of 2 uA
-XMD1  vcn   actb  vss   vss   sg13_hv_nmos w=1u   l=0.45u ng=1 m=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XMD2  vbn   actb  vss   vss   sg13_hv_nmos w=1u   l=0.45u ng=1 m=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMD1  vcn   off   vss   vss   sg13_hv_nmos w=1u   l=0.45u ng=1 m=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMD2  vbn   off   vss   vss   sg13_hv_nmos w=1u   l=0.45u ng=1 m=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
 * ---- mirror segments, 2 uA a unit ----
 XMB   nbase vbn   vss   vss   sg13_hv_nmos w=1u   l=2u    ng=1 m=218 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ 0.872 of nominal
@@ -42,19 +32,12 @@ XS5   nb5   t5    nsum  vss   sg13_hv_nmos w=0.5u l=0.45u ng=1 m=32 as=0.17p  ad
 * ---- cascode ----
 XMC   ncs   vcn   nsum  vss   sg13_hv_nmos w=1u   l=0.5u  ng=1 m=250 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ unit density at 0.5 mA
 
-* ---- steering, make before break ----
-XL9   selb  sel   vdda  vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1 m=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XL10  selb  sel   vss   vss   sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XL11  g1    selb  vdda  vdda  sg13_hv_pmos w=4u   l=0.4u  ng=1 m=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ drives 48 um of gate
-XL12  g1    g0    vdda  vdda  sg13_hv_pmos w=4u   l=0.4u  ng=1 m=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XL13  g1    selb  na1   vss   sg13_hv_nmos w=4u   l=0.45u ng=1 m=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XL14  na1   g0    vss   vss   sg13_hv_nmos w=4u   l=0.45u ng=1 m=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XL15  g0    sel   vdda  vdda  sg13_hv_pmos w=4u   l=0.4u  ng=1 m=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XL16  g0    g1    vdda  vdda  sg13_hv_pmos w=4u   l=0.4u  ng=1 m=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XL17  g0    sel   na2   vss   sg13_hv_nmos w=4u   l=0.45u ng=1 m=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XL18  na2   g1    vss   vss   sg13_hv_nmos w=4u   l=0.45u ng=1 m=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XMO1  out1  g1    ncs   vss   sg13_hv_nmos w=48u  l=0.45u ng=4 m=1 as=9.6p   ad=9.6p   ps=56u    pd=56u    $ saturated 0.55 V below vdda
-XMO0  out0  g0    ncs   vss   sg13_hv_nmos w=48u  l=0.45u ng=4 m=1 as=9.6p   ad=9.6p   ps=56u    pd=56u    $ same as the other side
+* ---- steering ----
+* The level shifter's complementary outputs drive the switch gates directly.
+* Its latch raises one output before the other falls, so both switches
+* overlap briefly on either edge and ncs never floats.
+XMO1  out1  sel   ncs   vss   sg13_hv_nmos w=48u  l=0.45u ng=4 m=1 as=9.6p   ad=9.6p   ps=56u    pd=56u    $ saturated 0.55 V below vdda
+XMO0  out0  selb  ncs   vss   sg13_hv_nmos w=48u  l=0.45u ng=4 m=1 as=9.6p   ad=9.6p   ps=56u    pd=56u    $ same as the other side
 
 * ---- wires to the pads ----
 XCW1  out1  vss   cparasitic c=100f
