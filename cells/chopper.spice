@@ -8,18 +8,32 @@
 
 * Both switch pairs are driven by identical NAND gates, one from chop and one
 * from chopb, so the direct and crossed paths see the same delay.
+*
+* The short and the chopping switches never conduct together: the short's
+* gate waits for both chopping gates to be high, and each chopping gate
+* waits for the short's gate. An overlap of even 1 ns joins the two virtual
+* grounds and moves OTA offset charge with the same sign at every blank.
 XND1  pa     chop   vdda   vdda   sg13_hv_pmos w=1u    l=0.4u  ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XND2  pa     blankb vdda   vdda   sg13_hv_pmos w=1u    l=0.4u  ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XND9  pa     ps     vdda   vdda   sg13_hv_pmos w=1u    l=0.4u  ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XND3  pa     chop   na     vss    sg13_hv_nmos w=1u    l=0.45u ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XND4  na     blankb vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XND4  na     blankb na2    vss    sg13_hv_nmos w=1u    l=0.45u ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XND10 na2    ps     vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 XND5  pc     chopb  vdda   vdda   sg13_hv_pmos w=1u    l=0.4u  ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XND6  pc     blankb vdda   vdda   sg13_hv_pmos w=1u    l=0.4u  ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XND11 pc     ps     vdda   vdda   sg13_hv_pmos w=1u    l=0.4u  ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XND7  pc     chopb  nc     vss    sg13_hv_nmos w=1u    l=0.45u ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XND8  nc     blankb vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XND8  nc     blankb nc2    vss    sg13_hv_nmos w=1u    l=0.45u ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XND12 nc2    ps     vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* ps = nand(blank, pa, pc)
 XNI1  ps     blank  vdda   vdda   sg13_hv_pmos w=1u    l=0.4u  ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNI2  ps     blank  vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNI3  ps     pa     vdda   vdda   sg13_hv_pmos w=1u    l=0.4u  ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNI4  ps     pc     vdda   vdda   sg13_hv_pmos w=1u    l=0.4u  ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNI2  ps     blank  ns     vss    sg13_hv_nmos w=1u    l=0.45u ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNI5  ns     pa     ns2    vss    sg13_hv_nmos w=1u    l=0.45u ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNI6  ns2    pc     vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- switches --------------------------------------------------------------
 

@@ -62,21 +62,26 @@ XCB1  bp     vdda                 cap_cmim     w=13u   l=13u                    
 XCB2  bn     vdda                 cap_cmim     w=13u   l=13u
 
 * folding cascodes
-XMC1  outn   gp     xp     xp     sg13_hv_pmos w=72u   l=0.8u  ng=6  m=1  as=17.3p ad=13.7p ps=98.9u pd=74.3u  $ 10 uA folded
-XMC2  outp   gn     xn     xn     sg13_hv_pmos w=72u   l=0.8u  ng=6  m=1  as=17.3p ad=13.7p ps=98.9u pd=74.3u
+XMC1  outn   gp     xp     xp     sg13_hv_pmos w=12u   l=0.8u  ng=1  m=1  as=4.08p ad=4.08p ps=24.7u pd=24.7u  $ 10 uA folded, small gate on the level shift
+XMC2  outp   gn     xn     xn     sg13_hv_pmos w=12u   l=0.8u  ng=1  m=1  as=4.08p ad=4.08p ps=24.7u pd=24.7u
 
 * ---- output sinks ----------------------------------------------------------
 
-XMS1  kn     sg     vss    vss    sg13_hv_nmos w=8u    l=6u    ng=1  m=1  as=2.72p ad=2.72p ps=16.7u pd=16.7u  $ 10 uA, long for low flicker
-XMS2  kp     sg     vss    vss    sg13_hv_nmos w=8u    l=6u    ng=1  m=1  as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMS1  kn     sgs    vss    vss    sg13_hv_nmos w=6.7u  l=6u    ng=1  m=1  as=2.28p ad=2.28p ps=14.1u pd=14.1u  $ 5/6 of the sink, long for low flicker
+XMS2  kp     sgs    vss    vss    sg13_hv_nmos w=6.7u  l=6u    ng=1  m=1  as=2.28p ad=2.28p ps=14.1u pd=14.1u
+XMS5  kn     sg     vss    vss    sg13_hv_nmos w=1.3u  l=6u    ng=1  m=1  as=0.44p ad=0.44p ps=3.28u pd=3.28u  $ 1/6 of the sink, bypasses the lag
+XMS6  kp     sg     vss    vss    sg13_hv_nmos w=1.3u  l=6u    ng=1  m=1  as=0.44p ad=0.44p ps=3.28u pd=3.28u
 XMS3  outn   ib     kn     vss    sg13_hv_nmos w=8u    l=2u    ng=1  m=1  as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMS4  outp   ib     kp     vss    sg13_hv_nmos w=8u    l=2u    ng=1  m=1  as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
-* Holds the common-mode loop stable while the chopper is open in blanking.
-XCC1  outp   vss                  cap_cmim     w=26u   l=26u                                                   $ 1 pF
-XCC2  outn   vss                  cap_cmim     w=26u   l=26u
-
 * ---- common-mode feedback --------------------------------------------------
+
+* The outputs carry no compensation capacitor. The blank short recharges
+* whatever capacitance sits there by C * Vos / 2 of OTA offset, with the same
+* sign at every slot boundary. The loop is held stable instead by a lag on
+* the slow sinks: its gain falls by six between 13 and 80 kHz, so it crosses
+* near 6 kHz on the integrator and near 4 MHz on the 20 fF a side that are
+* left while the chopper is open.
 
 * reference near vdda - 1.1 V
 XMV1  vref   nb     vss    vss    sg13_hv_nmos w=2u    l=2u    ng=1  m=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 5 uA
@@ -84,12 +89,17 @@ XMV2  vref   vref   vdda   vdda   sg13_hv_pmos w=2u    l=1u    ng=1  m=1  as=0.6
 
 * sense pair, outputs against reference
 XMA1  ct     nb     vss    vss    sg13_hv_nmos w=2.4u  l=2u    ng=1  m=1  as=0.82p ad=0.82p ps=5.48u pd=5.48u  $ 6 uA
-XMA2  cd     outp   ct     vss    sg13_hv_nmos w=1u    l=10u   ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ long, keeps the loop slow
-XMA3  cd     outn   ct     vss    sg13_hv_nmos w=1u    l=10u   ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMA4  vdda   vref   ct     vss    sg13_hv_nmos w=2u    l=10u   ng=1  m=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA2  cd     outp   ct     vss    sg13_hv_nmos w=0.3u  l=8u    ng=1  m=1  as=0.10p ad=0.10p ps=1.28u pd=1.28u  $ low gm/ID, 5 fF on the output
+XMA3  cd     outn   ct     vss    sg13_hv_nmos w=0.3u  l=8u    ng=1  m=1  as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMA8  cd     vref   ct     vss    sg13_hv_nmos w=0.3u  l=8u    ng=1  m=2  as=0.10p ad=0.10p ps=1.28u pd=1.28u  $ halves the loop gain
+XMA4  vdda   vref   ct     vss    sg13_hv_nmos w=0.3u  l=8u    ng=1  m=4  as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMA5  cd     cd     vdda   vdda   sg13_hv_pmos w=4u    l=1u    ng=1  m=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMA6  sg     cd     vdda   vdda   sg13_hv_pmos w=4u    l=1u    ng=1  m=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMA7  sg     sg     vss    vss    sg13_hv_nmos w=1.2u  l=3u    ng=1  m=1  as=0.41p ad=0.41p ps=3.08u pd=3.08u  $ 3 uA sets 10 uA per sink
+XMA7  sg     sg     vss    vss    sg13_hv_nmos w=1.35u l=3u    ng=1  m=1  as=0.46p ad=0.46p ps=3.38u pd=3.38u  $ 3 uA, outputs near vdda - 1.05 V
+
+* lag
+XRF   sg     sgs    vss           rhigh        w=0.5u  l=735u                                                  $ 2 Mohm
+XCF   sgs    vss                  cap_cmim     w=63.2u l=63.2u                                                 $ 6 pF, pole near 13 kHz
 
 * ---- power-down ------------------------------------------------------------
 

@@ -1,0 +1,193 @@
+offset_pump: OTA offset pumped through the gm output at blank
+* ============================================================================
+* offset_pump.spice    OTA offset charge moved by blanking
+* ============================================================================
+
+.param base   = 10m
+.param vos    = 5m
+.param tick   = 75n
+
+* ----------------------------------------------------------------------------
+* Supplies and bias
+* ----------------------------------------------------------------------------
+
+* The supply ramps from zero in power-down, because the SC CMFB's control
+* node has no DC path and leaves no operating point.
+Vdda  vdda 0    pwl(0 0 1u {vdd})
+Vpd   pdsrc 0   pwl(0 0 1u {vdd} 2u {vdd} 2.005u 0)
+Rpd   pdsrc pd  1k
+
+* bench reference currents with a 20 Mohm source resistance
+Iibg1 vdda ibg1 pwl(0 0 1u 10u)
+Iibg2 vdda ibg2 pwl(0 0 1u 10u)
+Iibo1 vdda ibo1 pwl(0 0 1u 10u)
+Iibo2 vdda ibo2 pwl(0 0 1u 10u)
+Rbg1  vdda ibg1 20Meg
+Rbg2  vdda ibg2 20Meg
+Rbo1  vdda ibo1 20Meg
+Rbo2  vdda ibo2 20Meg
+
+* ----------------------------------------------------------------------------
+* Timing
+* ----------------------------------------------------------------------------
+
+* Two periods of the 30-slot pattern, the second with the other polarity,
+* repeated. Each sense and chop edge lags its blank edge by 3 ns, as the
+* macro delays those paths.
+Vsense sense 0 pwl(
++ 0u 0  0.003u 0  0.006u {vdd}  3.603u {vdd}  3.606u 0  7.203u 0
++ 7.206u {vdd}  10.803u {vdd}  10.806u 0  14.403u 0  14.406u {vdd}  18.003u {vdd}
++ 18.006u 0  21.603u 0  21.606u {vdd}  25.203u {vdd}  25.206u 0  28.803u 0
++ 28.806u {vdd}  32.403u {vdd}  32.406u 0  36.003u 0  36.006u {vdd}  39.603u {vdd}
++ 39.606u 0  43.203u 0  43.206u {vdd}  46.803u {vdd}  46.806u 0  50.403u 0
++ 50.406u {vdd}  57.603u {vdd}  57.606u 0  61.203u 0  61.206u {vdd}  64.803u {vdd}
++ 64.806u 0  68.403u 0  68.406u {vdd}  72.003u {vdd}  72.006u 0  75.603u 0
++ 75.606u {vdd}  79.203u {vdd}  79.206u 0  82.803u 0  82.806u {vdd}  86.403u {vdd}
++ 86.406u 0  90.003u 0  90.006u {vdd}  93.603u {vdd}  93.606u 0  97.203u 0
++ 97.206u {vdd}  100.803u {vdd}  100.806u 0  104.403u 0  104.406u {vdd}  108.003u {vdd}
++ 108.006u 0  111.603u 0  111.606u {vdd}  115.203u {vdd}  115.206u 0  118.803u 0
++ 118.806u {vdd}  122.403u {vdd}  122.406u 0  126.003u 0  126.006u {vdd}  129.603u {vdd}
++ 129.606u 0  133.203u 0  133.206u {vdd}  136.803u {vdd}  136.806u 0  140.403u 0
++ 140.406u {vdd}  144.003u {vdd}  144.006u 0  147.603u 0  147.606u {vdd}  151.203u {vdd}
++ 151.206u 0  154.803u 0  154.806u {vdd}  158.403u {vdd}  158.406u 0  165.603u 0
++ 165.606u {vdd}  169.203u {vdd}  169.206u 0  172.803u 0  172.806u {vdd}  176.403u {vdd}
++ 176.406u 0  180.003u 0  180.006u {vdd}  183.603u {vdd}  183.606u 0  187.203u 0
++ 187.206u {vdd}  190.803u {vdd}  190.806u 0  194.403u 0  194.406u {vdd}  198.003u {vdd}
++ 198.006u 0  201.603u 0  201.606u {vdd}  205.203u {vdd}  205.206u 0  208.803u 0
++ 208.806u {vdd}  212.403u {vdd}  212.406u 0  216u 0
++ ) r=0
+Vchop  chopsrc 0 pwl(
++ 0u 0  0.003u 0  0.006u {vdd}  3.603u {vdd}  3.606u 0  7.203u 0
++ 7.206u {vdd}  10.803u {vdd}  10.806u 0  14.403u 0  14.406u {vdd}  18.003u {vdd}
++ 18.006u 0  21.603u 0  21.606u {vdd}  25.203u {vdd}  25.206u 0  28.803u 0
++ 28.806u {vdd}  32.403u {vdd}  32.406u 0  36.003u 0  36.006u {vdd}  39.603u {vdd}
++ 39.606u 0  40.578u 0  40.581u {vdd}  43.203u {vdd}  43.206u 0  46.803u 0
++ 46.806u {vdd}  50.403u {vdd}  50.406u 0  57.603u 0  57.606u {vdd}  61.203u {vdd}
++ 61.206u 0  64.803u 0  64.806u {vdd}  68.403u {vdd}  68.406u 0  72.003u 0
++ 72.006u {vdd}  75.603u {vdd}  75.606u 0  79.203u 0  79.206u {vdd}  82.803u {vdd}
++ 82.806u 0  86.403u 0  86.406u {vdd}  90.003u {vdd}  90.006u 0  93.603u 0
++ 93.606u {vdd}  94.578u {vdd}  94.581u 0  97.203u 0  97.206u {vdd}  100.803u {vdd}
++ 100.806u 0  104.403u 0  104.406u {vdd}  108.003u {vdd}  108.006u 0  111.603u 0
++ 111.606u {vdd}  115.203u {vdd}  115.206u 0  118.803u 0  118.806u {vdd}  122.403u {vdd}
++ 122.406u 0  126.003u 0  126.006u {vdd}  129.603u {vdd}  129.606u 0  133.203u 0
++ 133.206u {vdd}  136.803u {vdd}  136.806u 0  140.403u 0  140.406u {vdd}  144.003u {vdd}
++ 144.006u 0  147.603u 0  147.606u {vdd}  148.578u {vdd}  148.581u 0  151.203u 0
++ 151.206u {vdd}  154.803u {vdd}  154.806u 0  158.403u 0  158.406u {vdd}  165.603u {vdd}
++ 165.606u 0  169.203u 0  169.206u {vdd}  172.803u {vdd}  172.806u 0  176.403u 0
++ 176.406u {vdd}  180.003u {vdd}  180.006u 0  183.603u 0  183.606u {vdd}  187.203u {vdd}
++ 187.206u 0  190.803u 0  190.806u {vdd}  194.403u {vdd}  194.406u 0  198.003u 0
++ 198.006u {vdd}  201.603u {vdd}  201.606u 0  202.578u 0  202.581u {vdd}  205.203u {vdd}
++ 205.206u 0  208.803u 0  208.806u {vdd}  212.403u {vdd}  212.406u 0  216u 0
++ ) r=0
+Vblank blanksrc 0 pulse(0 {vdd} 0 3n 3n 147n {48 * tick})
+Bchopb  chopbsrc  0 V = {vdd} - v(chopsrc)
+Bblankb blankbsrc 0 V = {vdd} - v(blanksrc)
+Vrst   rstsrc 0 pwl(0 {vdd} 21.65u {vdd} 21.655u 0)
+
+Rchop   chopsrc   chop   1k
+Rchopb  chopbsrc  chopb  1k
+Rblank  blanksrc  blank  1k
+Rblankb blankbsrc blankb 1k
+Rrst    rstsrc    rst    1k
+
+* ----------------------------------------------------------------------------
+* Inputs
+* ----------------------------------------------------------------------------
+
+* Baseline of 10 mV after demodulation by sense, at the mid common mode, through
+* 250 ohm of wire and rsil a side.
+Vcm   cm    0   {vdd - 0.35}
+Bdif  dif   0   V = {base} * (2 * v(sense) / {vdd} - 1)
+Ep    sp    cm  dif 0  0.5
+En    sn    cm  dif 0 -0.5
+Rp1   sp    inp1 250
+Rn1   sn    inn1 250
+Rp2   sp    inp2 250
+Rn2   sn    inn2 250
+
+* ----------------------------------------------------------------------------
+* Two chains, OTA offset of +vos and -vos
+* ----------------------------------------------------------------------------
+
+Xgm1  vdda 0 ibg1 pd inp1 inn1 gp1 gn1  gm
+Xch1  vdda 0 chop chopb blank blankb gp1 gn1 cp1 cn1  chopper
+Vosp1 cp1  vgp1  {vos / 2}
+Vosn1 vgn1 cn1   {vos / 2}
+Xint1 vdda 0 ibo1 pd rst blank vgp1 vgn1 op1 on1  integrator
+
+Xgm2  vdda 0 ibg2 pd inp2 inn2 gp2 gn2  gm
+Xch2  vdda 0 chop chopb blank blankb gp2 gn2 cp2 cn2  chopper
+Vosp2 cp2  vgp2  {-vos / 2}
+Vosn2 vgn2 cn2   {-vos / 2}
+Xint2 vdda 0 ibo2 pd rst blank vgp2 vgn2 op2 on2  integrator
+
+* wire loads as in the macro, comparator inputs
+XCs1  inp1 0 cparasitic c=60f
+XCs2  inn1 0 cparasitic c=60f
+XCs3  inp2 0 cparasitic c=60f
+XCs4  inn2 0 cparasitic c=60f
+XCg1  gp1  0 cparasitic c=30f
+XCg2  gn1  0 cparasitic c=30f
+XCg3  gp2  0 cparasitic c=30f
+XCg4  gn2  0 cparasitic c=30f
+XCv1  vgp1 0 cparasitic c=40f
+XCv2  vgn1 0 cparasitic c=40f
+XCv3  vgp2 0 cparasitic c=40f
+XCv4  vgn2 0 cparasitic c=40f
+XCo1  op1  0 cparasitic c=60f
+XCo2  on1  0 cparasitic c=60f
+XCo3  op2  0 cparasitic c=60f
+XCo4  on2  0 cparasitic c=60f
+Ccmp1 op1  0 50f
+Ccmp2 on1  0 50f
+Ccmp3 op2  0 50f
+Ccmp4 on2  0 50f
+XCc1  chop   0 cparasitic c=30f
+XCc2  chopb  0 cparasitic c=30f
+XCc3  blank  0 cparasitic c=80f
+XCc4  blankb 0 cparasitic c=80f
+
+* ----------------------------------------------------------------------------
+* Measurement
+* ----------------------------------------------------------------------------
+
+* The integrator is sampled mid-slot at the start of the second and third
+* periods, once both common-mode loops have settled. Its slope over slot 15
+* of the second period, where the baseline is integrated with one sign, gives
+* Gm / C_int. One degree of tracked phase is taken as 9 uV of demodulated
+* mean at the gm input, the smallest phase slope of the three corners, so the
+* figure is an upper bound at each of them. The difference between the two
+* chains holds the charge moved at blank and the leak through the gm output
+* resistance.
+.control
+  save v(op1) v(on1) v(op2) v(on2) i(vosp1) i(vosn1) i(vosp2) i(vosn2)
+  tran 50n 219u uic
+
+  let vd1 = v(op1) - v(on1)
+  let vd2 = v(op2) - v(on2)
+  let id1 = (i(vosp1) + i(vosn1)) / 2
+  let id2 = (i(vosp2) + i(vosn2)) / 2
+  meas tran vd1_start find vd1 at=109.8u
+  meas tran vd1_end   find vd1 at=217.8u
+  meas tran vd2_start find vd2 at=109.8u
+  meas tran vd2_end   find vd2 at=217.8u
+  meas tran ramp1_a   find vd1 at=162.5u
+  meas tran ramp1_b   find vd1 at=165.5u
+  meas tran ramp2_a   find vd2 at=162.5u
+  meas tran ramp2_b   find vd2 at=165.5u
+  meas tran iout1     avg  id1 from=162.5u to=165.5u
+  meas tran iout2     avg  id2 from=162.5u to=165.5u
+
+  let drift1 = vd1_end - vd1_start
+  let drift2 = vd2_end - vd2_start
+  let ramp = abs(ramp1_b - ramp1_a + ramp2_b - ramp2_a) / 2 / 3u
+  let gain = ramp / 10m
+  let gm_ms = abs(iout1 + iout2) / 2 / 10m * 1e3
+  let drift_per_mv = abs(drift1 - drift2) / 10
+  let drift_per_deg = gain * 9u * 1440 * 75n
+  let pump_mdeg_per_mv = drift_per_mv / drift_per_deg * 1e3
+  let drift1_mv = drift1 * 1e3
+  let drift2_mv = drift2 * 1e3
+  print gm_ms drift1_mv drift2_mv pump_mdeg_per_mv
+.endc
+.end
