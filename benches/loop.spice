@@ -20,11 +20,13 @@ loop: whole macro tracking the bench transducer over 32 drive periods
 
 .tran 1u {t_end + 1u} 0 1u
 
-* The trace feeds the datasheet's plot of the integrator outputs.
+* The trace feeds the datasheet's plot of the integrator outputs. Without
+* quit, batch mode runs the .tran a second time for the .meas cards.
 .control
 run
 rusage trantime tranpoints traniter
 wrdata loop_trace v(xdut.int_p) v(xdut.int_n) v(strobe) v(dout)
+quit
 .endc
 
 * ----------------------------------------------------------------------------

@@ -16,9 +16,11 @@ supply: readout current of the running macro, drive and sense excluded
 .save i(Vdda) i(Vwire) i(Vcore) v(xdut.drive_h)
 .tran 1u {t_to + 1u} 0 1u
 
+* Without quit, batch mode runs the .tran a second time for the .meas cards.
 .control
 run
 rusage trantime tranpoints traniter
+quit
 .endc
 
 * The sinks' currents all return through the wires and Rp1, Rp2 to Vwire,
