@@ -51,11 +51,17 @@ loop: rtl
 # The first three decisions at tt with the loop decks' settings and again with
 # trtol 1 and a 10 ns maximum step. Outside CI; the result is recorded in
 # doc/run_record.rst.
+ACCURACY := $(BUILD)/signoff/heiss_phase_accuracy
+
 accuracy: rtl
 	mkdir -p $(BUILD)
 	cp $(CONFIG) $(BUILD)/heiss_phase_accuracy.toml
-	printf '\n[[bench]]\nname    = "settle"\ndeck    = "benches/settle.spice"\nminutes = 120\n' >> $(BUILD)/heiss_phase_accuracy.toml
-	signoff sim $(BUILD)/heiss_phase_accuracy.toml settle --corner tt --samples 0
+	printf '\n[[bench]]\nname    = "%s"\ndeck    = "benches/%s.spice"\nminutes = 180\n' \
+	    settle settle settle_tight settle_tight >> $(BUILD)/heiss_phase_accuracy.toml
+	signoff sim $(BUILD)/heiss_phase_accuracy.toml settle --corner tt --samples 0 & \
+	signoff sim $(BUILD)/heiss_phase_accuracy.toml settle_tight --corner tt --samples 0; wait
+	$(PYTHON) benches/settle_compare.py $(ACCURACY).sim.settle/spec/settle/tt/run.log \
+	    $(ACCURACY).sim.settle_tight/spec/settle_tight/tt/run.log
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

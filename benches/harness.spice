@@ -20,11 +20,9 @@
 * can be told apart from the drive and sense currents.
 .options rshunt=1e12
 
-* ngspice cuts trtol to 1 for the XSPICE devices, which doubles the time points
-* of the whole deck. trtol 20 was checked against a tight run (make accuracy).
 * With the default of 10 Newton iterations a time point, some points at the
 * controller edges never converged however short the step; 100 lets them.
-.options xtrtol=20 klu itl4=100
+.options klu itl4=100
 
 Vdda    vdda_src  0  {vdd}
 Rdda    vdda_src  vdda  0.2

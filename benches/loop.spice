@@ -7,6 +7,10 @@ loop: whole macro tracking the bench transducer over 32 drive periods
 .include harness.spice
 .include events.spice
 
+* ngspice cuts trtol to 1 for the XSPICE devices, which doubles the time
+* points of the deck. trtol 20 is checked against a tight run (make accuracy).
+.options xtrtol=20
+
 * Power-down is released 2 us in; periods 2 to 33 after that are counted.
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/heiss_cosim.vvp" "+start_ns=2000"] delay=2u
 

@@ -7,6 +7,10 @@ supply: readout current of the running macro, drive and sense excluded
 .include harness.spice
 .include events.spice
 
+* ngspice cuts trtol to 1 for the XSPICE devices, which doubles the time
+* points of the deck. trtol 20 is checked against a tight run (make accuracy).
+.options xtrtol=20
+
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/heiss_cosim.vvp" "+start_ns=2000"] delay=2u
 
 .param period  = {1440 / 13.3344e6}

@@ -7,6 +7,10 @@ wakeup: power-down release to settled bias, common modes and first decision
 .include harness.spice
 .include events.spice
 
+* ngspice cuts trtol to 1 for the XSPICE devices, which doubles the time
+* points of the deck. trtol 20 is checked against a tight run (make accuracy).
+.options xtrtol=20
+
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/heiss_cosim.vvp" "+start_ns=2000"] delay=2u
 
 .save v(pd) v(strobe) v(xdut.ib_gm) v(xdut.ib_ota) v(xdut.ib_a)
