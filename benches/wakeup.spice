@@ -25,28 +25,31 @@ rusage trantime tranpoints traniter
 meas tran t_release when v(pd)=0.6 fall=1
 meas tran t_strobe  when v(strobe)=0.6 rise=1
 
-* Bias: each reference diode within 1 mV of its final level, about 1 % of
-* its current. Common modes: within 1 % of their final level.
+* Each quantity is judged only from tick 36 to tick 46 of every 48-tick slot,
+* clear of the glitches at the blank and reference edges. Settled means within
+* the tolerance of its level at the end of the run from then on: each
+* reference diode within 1 mV, about 1 % of its current, and each common mode
+* within 1 %.
+let tick     = 1 / 13.3344e6
+let ticks    = (time - t_release) / tick
+let in_slot  = ticks - 48 * floor(ticks / 48)
+let judged   = (ticks gt 0) * (in_slot ge 36) * (in_slot le 46)
 let last     = length(time) - 1
-let bias_gm  = abs(v(xdut.ib_gm)  - v(xdut.ib_gm)[last])
-let bias_ota = abs(v(xdut.ib_ota) - v(xdut.ib_ota)[last])
-let bias_a   = abs(v(xdut.ib_a)   - v(xdut.ib_a)[last])
 let out_cm   = (v(xdut.int_p) + v(xdut.int_n)) / 2
 let vg_cm    = (v(xdut.vg_p) + v(xdut.vg_n)) / 2
-let out_err  = abs(out_cm / out_cm[last] - 1)
-let vg_err   = abs(vg_cm / vg_cm[last] - 1)
-meas tran t_bias_gm  when bias_gm=1m  cross=last
-meas tran t_bias_ota when bias_ota=1m cross=last
-meas tran t_bias_a   when bias_a=1m   cross=last
-meas tran t_out_cm   when out_err=0.01 cross=last
-meas tran t_vg_cm    when vg_err=0.01  cross=last
+let off_gm   = abs(v(xdut.ib_gm)  - v(xdut.ib_gm)[last]) gt 1m
+let off_ota  = abs(v(xdut.ib_ota) - v(xdut.ib_ota)[last]) gt 1m
+let off_a    = abs(v(xdut.ib_a)   - v(xdut.ib_a)[last]) gt 1m
+let off_out  = abs(out_cm / out_cm[last] - 1) gt 0.01
+let off_vg   = abs(vg_cm / vg_cm[last] - 1) gt 0.01
+let t_bias   = vecmax(judged * ((off_gm + off_ota + off_a) gt 0) * time)
+let t_cm     = vecmax(judged * ((off_out + off_vg) gt 0) * time)
+let t_bias   = (t_bias + t_release + abs(t_bias - t_release)) / 2
+let t_cm     = (t_cm + t_release + abs(t_cm - t_release)) / 2
 
 * The first decision counts 0.5 us after its strobe, the comparator's own
 * limit, and only once every bias and common mode has settled.
 let t_decision = t_strobe + 0.5u
-let t_bias     = (t_bias_gm + t_bias_ota + abs(t_bias_gm - t_bias_ota)) / 2
-let t_bias     = (t_bias + t_bias_a + abs(t_bias - t_bias_a)) / 2
-let t_cm       = (t_out_cm + t_vg_cm + abs(t_out_cm - t_vg_cm)) / 2
 let t_settled  = (t_bias + t_cm + abs(t_bias - t_cm)) / 2
 let t_ready    = (t_settled + t_decision + abs(t_settled - t_decision)) / 2
 let wakeup     = (t_ready - t_release) * 1e6
