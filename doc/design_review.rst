@@ -7,7 +7,8 @@ heiss-phase design review of the plan
 
 The plan was reviewed before any circuit was designed, by reviewers who had
 only the requirements, the plan, the locked limits and the tool notes. A
-second reading of the plan and the specification added DR-15 to DR-18. The
+second reading of the plan and the specification added DR-15 to DR-18, and
+a reading of the first circuit's netlists and benches added DR-19 to DR-22. The
 table below keeps each finding with its failing case, its severity, the fix
 and the test or run that covers it. "Pending" names the part of the project
 that will carry the test and stands in signoff/pending until then.
@@ -54,7 +55,7 @@ that will carry the test and stands in signoff/pending until then.
    * - DR-4
      - 100 pC at psi + 90 degrees on 100 pF is 1.0 V per side at ff_hot.
      - Serious
-     - C_int of 150 pF per side.
+     - C_int of 150 pF per side, since raised to 170 pF (DR-22).
      - The loop bench prints the peak swing of each integrator side at every
        corner (integrator_swing rows, pending with the loop).
    * - DR-5
@@ -129,9 +130,9 @@ that will carry the test and stands in signoff/pending until then.
      - Reset leaves C_int connected and joins the two virtual grounds with
        one switch and the two OTA outputs with another, so only the
        differential charge is cleared.
-     - wakeup (both common modes within 1 % before the first decision),
-       pending with the loop; benches/integrator_tran.spice shows a 5.6 mV
-       step at reset release and 20 ns settling at tt.
+     - wakeup (both common modes within 1 % before the first decision);
+       benches/integrator_tran.spice shows a 5.6 mV step at reset release
+       and 25 ns settling at tt.
    * - DR-16
      - Integrating from tick 0 but deciding at tick 1416 leaves 23 ticks of
        baseline out of each decision: 0.5 degrees at ss_cold over 32
@@ -159,6 +160,36 @@ that will carry the test and stands in signoff/pending until then.
        reference's two edges flip direction between two uses of that
        reference, so shifter skew pairs out.
      - The controller bench checks the edge direction at every use.
+   * - DR-20
+     - Each decision window runs from a strobe at tick 1416 to the next, but
+       sense x ref summed to zero only over ticks 0 to 1439, so every window
+       held +-44 ticks of gm offset: 0.13 degrees per mV.
+     - Serious
+     - The strobe rises at tick 1347, one tick after the blank of tick 1344,
+       so the unblanked ticks from the strobe to the period's end hold 45
+       ticks of one sense sign and 46 of the other.
+     - The controller bench sums sense x ref outside blank over every
+       decision window, with loop-model and random decisions, and fails
+       above two ticks; the largest sum is two.
+   * - DR-21
+     - The co-simulation delay of 2 us put the strobe of tick 1416 after the
+       controller had sampled dout, so the loop bench ran with one more
+       period of latency than the silicon: a forced dout read n47 = 30
+       instead of 31.
+     - Serious
+     - The strobe at tick 1347 reaches the comparator about 57 ticks before
+       the controller samples dout, inside the same period.
+     - cosim_latency row (benches/latency.spice): dout forced high from the
+       first strobe must read n47 = 31; the old timing reads 30.
+   * - DR-22
+     - A residual baseline of -12.2 mV at ff_hot with Gm 0.265 mS and 565
+       ticks to the peak puts 131 pC on C_int, 0.97 V per side on 135 pF
+       (150 pF at bcs).
+     - Serious
+     - C_int of 170 pF per side, 153 pF at bcs, so 131 pC is 0.86 V, 44 mV
+       under the project limit of 0.9 V.
+     - integrator_swing rows at every corner, pending with the loop;
+       integrator_tran reads 0.75 V at ff_hot.
 
 2 Cases checked and not adopted
 ===============================

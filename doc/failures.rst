@@ -58,13 +58,29 @@ schematic runs.
    start in power-down.
 
 2.2 Power-down current with phi running
-   The local phase generator drew 0.74 pC per phi pulse in power-down. phi
-   is now gated by pd; about 0.12 pC per pulse remains.
+   The local phase generator drew 0.74 pC per phi pulse in power-down. The
+   phase generator is now gated by pd at its first gate, and integrator_tran
+   reads 1.2 nA in power-down at tt.
 
 2.3 Share-phase glitches
    Cs switching onto outputs that carry 0.2 V glitches them by more than
    1 mV. Settling is judged in the sample phase only, and the comparator
    strobe at tick 1416 falls mid-slot, away from blank.
+
+2.4 Phase generator kicked outside the rails
+   The SC CMFB's phases took their gap from a chain of L = 8 um inverters,
+   whose slow nodes were pushed outside the rails by the gates that they
+   drove (-0.46 V and -0.90 V in integrator_tran at tt). This is where the
+   whole-macro deck stopped with "timestep too small". A NOR and a NAND of
+   short-channel gates now make the phases, each gated by a copy of the
+   other phase delayed by a weak inverter into 150 fF. The gap is 1.5 to
+   2.7 ns, and no node of the generator leaves the rails by more than
+   0.08 V at any corner.
+
+2.5 Switch order sets the CMFB offset
+   With the pMOS of p1 and the nMOS of p2 opening first, the output common
+   mode settled 10 mV from vdda / 2 instead of 7 mV at tt. The phases are
+   ordered so that the nMOS of p1 and the pMOS of p2 open first.
 
 3 Sinks, bias and comparator
 ============================
@@ -86,8 +102,8 @@ schematic runs.
 4.1 No operating point in power-down
    With every supply up, the operating point of the macro in power-down
    fails in gmin and source stepping (isolated wells, the SC CMFB node).
-   The benches now ramp every supply from zero in 1 us and start the
-   transient with uic.
+   The benches ramped every supply from zero in 1 us and started the
+   transient with uic, until that start failed in its turn (4.6).
 
 4.2 Co-simulation time reversal
    With the co-simulation's output delay at 0, ngspice cut its step back
@@ -121,6 +137,40 @@ schematic runs.
    the CMFB loop gain never crossed unity. The CMFB sweep now runs first with
    the integrator side unpowered, the replicas get a supply of their own that
    is turned off for the kick transient, and the transient starts with uic.
+   The transient fallback still left the loop copy's output common mode at
+   1.28 V instead of 1.51 V at ss_cold. Its control node now reaches its
+   settled level through a 1 TH inductor, a DC short that is open in the AC
+   sweeps, and the operating point converges at every corner.
+
+4.6 Bench reference below ground during the supply ramp
+   The bench's 10 uA reference is an ideal current source drawn from a pMOS
+   diode. While the supplies ramped from zero the diode could not carry it,
+   and ref_gate was pulled to -1.3 V, where the deck stopped with "timestep
+   too small" 0.14 us in. Latches also resolved at random during the ramp.
+   The whole-macro benches now start from the operating point in power-down
+   with every supply up. That operating point needs a DC path on nodes that
+   only off devices and the resistor models' internal nodes reach, so the
+   harness sets rshunt to 1 Tohm.
+
+4.7 Hot wire on a negative resistance
+   With no current in power-down, the operating point of the wire model
+   found a second solution with the rise at -4400 K and a negative
+   resistance, which ran away 0.7 us after power-down release. The rise is
+   now limited to -50 to 500 K inside the resistance.
+
+4.8 Stops at controller edges with 1 ns ramps
+   The deck still stopped with "timestep too small" at some controller
+   edges, with no device named, depending only on the step sequence before
+   the edge (a change of the stop time moved the stop). With 5 ns ramps on
+   the bench's core drivers the same cases ran through and took fewer time
+   points.
+
+4.9 Sink steering latch
+   The sinks' make-before-break latches had stack nodes that were kicked to
+   -0.15 V at every sense edge. The switch gates are now driven directly by
+   the level shifter's complementary outputs, whose latch raises one output
+   before the other falls, and one enable gate per sink type sits at the
+   top level. The macro lost 82 MOS instances.
 
 5 Controller
 ============
