@@ -41,7 +41,7 @@ that will carry the test and stands in signoff/pending until then.
        its diodes are left out of the simulated netlist), regulated cascodes
        that follow the common source node, cascoded tail; sense sinks of at
        least 10 Mohm.
-     - gm_delta row (benches/gm_dc.spice), pending at 150 to 263 ppm;
+     - gm_delta row (benches/gm_dc.spice), pending at 89 to 258 ppm;
        sense_rout row (benches/sink_rout.spice); phase_error at ss_cold and
        ff_hot, pending with the loop.
    * - DR-3
@@ -78,15 +78,20 @@ that will carry the test and stands in signoff/pending until then.
        resistance without being chopped: 1 mV reads 0.10 degrees at 3 Mohm.
      - Serious
      - Cascoded gm outputs of at least 100 Mohm.
-     - gm_rout row (benches/gm_dc.spice); phase_error_mismatch.
+     - gm_rout row (benches/gm_dc.spice); the ota_offset_pump row, which
+       includes the leak (DR-19); phase_error_mismatch.
    * - DR-8
      - 18 loop runs of 20 minutes each did not fit the CI time.
      - Serious
      - The master clock runs inside the co-simulation, so only controller
        output edges reach ngspice; the loop runs 34 periods; 13 loop runs
        in CI.
-     - The CPU time of the loop runs, recorded in the run record. Not
-       closed: one loop run takes hours, so the loop rows are pending.
+     - The CPU time of the long decks, recorded in the run record. Not
+       closed: a phase generator and sinks without weak nodes, fewer
+       devices, trtol 20 and a start from power-down brought a
+       drive period from about 800 s to about 180 s of CPU at tt, against
+       45 s, so one loop run takes about 95 minutes and the loop rows are
+       pending.
    * - DR-9
      - Counting 32 decisions from a 43-degree start reads 0.115 to 0.125
        degrees off.
@@ -160,14 +165,29 @@ that will carry the test and stands in signoff/pending until then.
        reference's two edges flip direction between two uses of that
        reference, so shifter skew pairs out.
      - The controller bench checks the edge direction at every use.
+   * - DR-19
+     - During blank the short across the gm outputs reset their 1.1 pF to
+       the middle of the two virtual grounds; each reconnection drew
+       C * Vos / 2 of OTA offset with the same sign whatever chop, sense or
+       polarity, 68 mdeg of tracked phase per mV at tt (0.074 degrees per
+       mV in the review's estimate).
+     - Serious
+     - No capacitor on the gm outputs: the gm's CMFB is compensated by a lag
+       on five sixths of each output sink, so about 20 fF a side remains.
+       The short's gate waits for both chopping gates and they wait for it,
+       so the short never joins the virtual grounds through a switch.
+     - ota_offset_pump row (benches/offset_pump.spice): 4.2, 4.5 and
+       4.1 mdeg per mV at tt, ss_cold and ff_hot against 8, the leak through
+       the gm output resistance included; cmfb_phase_margin;
+       phase_error_mismatch, pending with the loop.
    * - DR-20
      - Each decision window runs from a strobe at tick 1416 to the next, but
        sense x ref summed to zero only over ticks 0 to 1439, so every window
        held +-44 ticks of gm offset: 0.13 degrees per mV.
      - Serious
-     - The strobe rises at tick 1347, one tick after the blank of tick 1344,
-       so the unblanked ticks from the strobe to the period's end hold 45
-       ticks of one sense sign and 46 of the other.
+     - The strobe rises at tick 1346, one tick after the blank of tick 1344
+       has closed, so the unblanked ticks from the strobe to the period's
+       end hold 45 ticks of one sense sign and 46 of the other.
      - The controller bench sums sense x ref outside blank over every
        decision window, with loop-model and random decisions, and fails
        above two ticks; the largest sum is two.
@@ -177,7 +197,7 @@ that will carry the test and stands in signoff/pending until then.
        period of latency than the silicon: a forced dout read n47 = 30
        instead of 31.
      - Serious
-     - The strobe at tick 1347 reaches the comparator about 57 ticks before
+     - The strobe at tick 1346 reaches the comparator about 58 ticks before
        the controller samples dout, inside the same period.
      - cosim_latency row (benches/latency.spice): dout forced high from the
        first strobe must read n47 = 31; the old timing reads 30.

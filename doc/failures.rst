@@ -183,3 +183,13 @@ schematic runs.
    Icarus's $isunknown returned 1 for a concatenation of scalars that held
    only 0 and 1, which counted every sample as unknown. The bench uses a
    reduction XOR against x instead.
+
+5.3 Blank on the sense edge
+   To save a switching instant, blank was made to rise on the clock edge
+   that moves sense and chop. The sinks then steer from the fast edge of
+   their level shifter while the chopper opens from the slow one, a
+   nanosecond or two later, which is the skew that DR-3 blanks out. The
+   sense edges inside blank cost few time points, because the chopper is
+   open, so blank again opens one tick ahead of each slot boundary, and the
+   strobe moved from tick 1347 to tick 1346 to keep every decision window
+   paired.

@@ -2,74 +2,107 @@
 heiss-phase run record
 ===========================
 
-1 Loop CPU time
-===============
+1 Long decks
+============
 
-The loop deck simulates the whole macro (464 MOS instances on the kit's PSP
-model, the bench wires, the reference source) for 34 drive periods, 3.67 ms,
-with the controller in Icarus through d_cosim. The budget is 15 minutes on
-one thread for each run. The runs below were made on this machine, one
-ngspice thread each, at tt, on the schematic netlists of this commit's
-parent; the times are ngspice's own "Total analysis time".
+The loop, wake-up and supply decks simulate the whole macro (385 MOS
+instances on the kit's PSP model, the bench wires and the bench reference)
+with the controller in Icarus through d_cosim. The budget is 45 s of CPU per
+drive period at tt and 25 minutes for each 34-period loop run on one thread.
+Every figure below is ngspice's own "Transient analysis time", "Transient
+timepoints" and "Transient iterations" of a schematic run at tt, one ngspice
+thread, on this machine (8 cores). The runs shared the machine with the other
+runs named, so their CPU times are longer than on an idle machine.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Simulated
+     - CPU
      - Time points
-     - Analysis time
+     - Iterations
      - Outcome
-   * - Maximum step 1 us, no pre-edge breakpoints
-     - 4.1 us
-     - 700
-     - 25 s
-     - stopped, "timestep too small" at power-down release
-   * - Maximum step 200 ns and 75 ns
-     - 4.1 us
-     - 700
-     - under 30 s
-     - stopped at the same edge
-   * - Maximum step 10 ns
-     - 30 us
-     - 10,734
-     - 353 s
-     - ran through
-   * - Maximum step 1 us, a breakpoint 5 ns ahead of every controller edge
-     - 60 us
-     - 15,593
-     - 468 s
-     - ran through
-   * - Maximum step 1 us, pre-edge breakpoints (the loop deck's settings)
-     - 112 us
-     - 28,287
-     - 795 s
-     - ran through; about one drive period
+   * - supply, tt, commit 23b9fbd (signoff sim, nine runs on eight cores)
+     - 434 us, four drive periods
+     - 748 s
+     - 38,133
+     - 150,741
+     - ran to its end; 333 uA readout current
+   * - wakeup, tt, ss_cold, ff_hot, commit a8061bf (nine runs on eight cores)
+     - 420 us each
+     - about 630 s each
+     - see CI
+     - see CI
+     - all three ran to their end
 
-At that rate a full loop run takes about 7 hours on one thread, and the
-16 loop runs of a sign-off would take a day on 8 cores. The loop, wake-up
-and supply benches therefore stop at a 5-minute limit in CI, and their rows
-stay pending.
+That is about 180 s of CPU per drive period at tt, four times the budget,
+and about 95 minutes for a loop run. The loop rows therefore stay pending in
+CI, where the loop deck stops at a 5-minute limit, and make loop runs tt
+outside CI (section 3).
 
-The whole of .ci/run at commit 8c4556a, in a fresh clone on 8 cores, took
-about 25 minutes; its spec check took 1,081 s, most of it the 17 loop,
-wake-up and supply runs stopping at their 5-minute limit.
+2 What changed the cost
+=======================
 
-2 What was tried
-================
+The first circuit cost about 800 s per period and stopped at its first
+strobe. The changes below were measured on a 40 us window (8 to 40 us, about
+nine slots) of the loop deck at tt, from the working tree while the blocks
+were being changed, not at a commit, with one or two other runs on the
+machine.
 
-- The master clock runs inside the co-simulation wrapper, so only the
-  controller's output edges reach ngspice (about 100 a period). Clock edges
-  that change no output cost no analog time point; this was checked on a
-  small deck (2 periods, 5,500 time points).
-- The co-simulation's output delay of 2 us keeps controller edges out of
-  steps already taken (failures, 4.2).
-- A dummy source with a corner 5 ns ahead of each controller edge keeps the
-  step short where an edge arrives (failures, 4.3).
-- Relaxed abstol, vntol and chgtol, rshunt, gmin, itl4, trtol, trapezoidal
-  integration, first order and supply decoupling did not remove the stop at
-  the controller edges; a 10 ns maximum step and the pre-edge corners did.
+.. list-table::
+   :header-rows: 1
 
-Not tried yet: fewer time points per edge by slower level-up edges, a
-lighter sink DAC (the five sinks hold 200 of the 464 MOS, mostly static trim
-switches), and running the three loop corners from a saved state.
+   * - State of the deck
+     - Time points per slot
+     - CPU per drive period
+   * - First circuit, xtrtol 20, inverted power-down bridge replaced
+     - 380
+     - about 270 s
+   * - blank rising on the sense edge (since reverted, failures 5.3), sinks
+       driven by the level shifters, new phase generator
+     - 280
+     - about 180 s
+   * - gm outputs without compensation capacitors
+     - 280
+     - about 140 s
+
+Of the points in a slot, about 90 follow each of the two blank edges within
+75 ns and about 20 fall elsewhere. A per-point attribution, by the node with
+the largest curvature at each accepted point over the same window, gave the
+integrator's phase generator and CMFB switches 39 %, the chopper 15 %, the
+gm 14 % (its regulated-cascode boosters), the blank level shifter 11 % and
+the rest below 5 % each. Holding the integrator's CMFB clock low removed only
+18 % of the points, so no single block dominates any more. Each accepted
+point costs about 4 Newton iterations of about 4 ms, 85 % of it device
+evaluation.
+
+The following did not help: reltol 1e-3 (stopped during the start), xtrtol
+50 (fewer points, the same CPU), maxord 1 (five times the points), and
+removing the pre-edge corners of benches/events.spice (stopped at the first
+controller edge). The decks stopped with "timestep too small" in several
+ways that are now removed: the bench reference below ground in the supply
+ramp, the wire model's negative-resistance solution, 1 ns controller ramps,
+and 10 Newton iterations a point (doc/failures.rst 4.6 to 4.8 and the
+harness). Whether a deck stops still depends on its step sequence, so each
+long deck is judged only after it has run to its end.
+
+3 Loop at tt outside CI
+=======================
+
+make loop at commit 23b9fbd runs the tt corner at 45, 44 and 46 degrees
+outside CI, one ngspice thread each, while CI ran on the same machine. The
+cells and the loop deck's settings are the same up to commit 75ca47c, which
+only moved trtol 20 from the harness into the decks. Results are pending.
+
+4 Settings against a tight run
+==============================
+
+make accuracy runs the first three decisions at tt with the loop decks'
+settings (gear, reltol 1e-4, trtol 20, 1 us maximum step) and with trtol 1
+and a 10 ns maximum step. Results are pending.
+
+5 CI time
+=========
+
+Pending.

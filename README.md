@@ -86,14 +86,18 @@ On a fresh machine of this kind (ngspice 45 with its Icarus shim, Icarus
 Verilog, the IHP kit under PDK_ROOT, signoff), from the repository root:
 
 ```
-make loop    # the loop at tt: prints tracked_phase_deg and phase_error_deg
-make test    # model and controller tests, the pending list, signoff run on every configuration
+make test      # controller and measurement tests, the pending list, signoff run on every configuration
+make loop      # the loop at tt, 45, 44 and 46 degrees, run to their end
+make accuracy  # the loop decks' simulator settings against a tight run
 ```
 
-`make loop` runs the whole macro for 34 drive periods and takes about 7 hours
-on one thread (doc/run_record.rst). It runs from a copy of the configuration
-with a 10-hour limit, since the configuration itself stops the loop after
-5 minutes in CI.
+`make loop` runs the whole macro for 34 drive periods, about 95 minutes of
+CPU a run at tt on one thread (doc/run_record.rst), from a copy of the
+configuration with a 10-hour limit, since the configuration itself stops the
+loop after 5 minutes in CI. `python3 doc/plot_loop.py RUN_FOLDER` then draws
+doc/loop_tt.png from the run's trace (it needs matplotlib). `make accuracy`
+runs the first three decisions twice, with the loop decks' settings and with
+trtol 1 and a 10 ns maximum step, and prints the difference.
 
 `.ci/run` installs the Python packages and runs `make test`.
 
@@ -106,5 +110,5 @@ with a 10-hour limit, since the configuration itself stops the loop after
 | rtl/, tb/ | the controller, its self-checking bench and its co-simulation wrapper |
 | model/ | the Python loop model (wire response and reference delays so far) |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, run record, design failure notes |
-| tests/ | tests of the model code |
+| doc/ | design review, run record, design failure notes, plot script and plots |
+| tests/ | tests of the model and measurement code, with their inputs in tests/cases/ |
