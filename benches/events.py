@@ -20,7 +20,7 @@ TICKS = 1440
 SLOT = 48
 PERIODS = 35
 FALLS = (541, 559)              # reference edges of tb/heiss_cosim.sv
-STROBE = (1346, 1391)
+STROBE = (1347, 1392)
 
 
 def first_tick_ps():
@@ -35,7 +35,7 @@ def first_tick_ps():
 def edge_ticks():
     ticks = set()
     for slot in range(TICKS // SLOT):
-        for offset in (-1, 0, 1):
+        for offset in (0, 2):
             ticks.add((slot * SLOT + offset) % TICKS)
     for fall in FALLS:
         ticks.update((fall, fall + TICKS // 2))

@@ -32,8 +32,7 @@ Rbo2  vdda ibo2 20Meg
 * ----------------------------------------------------------------------------
 
 * Two periods of the 30-slot pattern, the second with the other polarity,
-* repeated. Blank opens one tick (75 ns) ahead of each slot boundary and
-* closes one tick after it, as the controller makes it.
+* repeated. Each sense and chop edge lags its blank edge by 3 ns.
 Vsense sense 0 pwl(
 + 0u 0  0.003u 0  0.006u {vdd}  3.603u {vdd}  3.606u 0  7.203u 0
 + 7.206u {vdd}  10.803u {vdd}  10.806u 0  14.403u 0  14.406u {vdd}  18.003u {vdd}
@@ -79,7 +78,7 @@ Vchop  chopsrc 0 pwl(
 + 198.006u {vdd}  201.603u {vdd}  201.606u 0  202.578u 0  202.581u {vdd}  205.203u {vdd}
 + 205.206u 0  208.803u 0  208.806u {vdd}  212.403u {vdd}  212.406u 0  216u 0
 + ) r=0
-Vblank blanksrc 0 pulse(0 {vdd} {48 * tick - 72n} 3n 3n 147n {48 * tick})
+Vblank blanksrc 0 pulse(0 {vdd} 0 3n 3n 147n {48 * tick})
 Bchopb  chopbsrc  0 V = {vdd} - v(chopsrc)
 Bblankb blankbsrc 0 V = {vdd} - v(blanksrc)
 Vrst   rstsrc 0 pwl(0 {vdd} 21.65u {vdd} 21.655u 0)

@@ -6,7 +6,7 @@ module heiss_ctrl #(
     parameter int PERIOD_TICKS = 1440,
     parameter int SLOT_TICKS   = 48,
     parameter int HALF_SLOTS   = 15,
-    parameter int STROBE_TICK  = 1346,
+    parameter int STROBE_TICK  = 1347,
     parameter int STROBE_TICKS = 45,
     parameter int COUNT_BITS   = 15
 ) (
@@ -175,14 +175,14 @@ module heiss_ctrl #(
     // ------------------------------------------------------------------------
 
     // Registered so that every output edge leaves on the same clock. blank
-    // opens one tick ahead of each sense and chop edge, so that the chopper
-    // is open before the sinks steer.
+    // rises on the edge that moves sense and chop, which saves the whole-macro
+    // decks an instant per slot boundary. The chopper then opens within about
+    // a nanosecond of the sinks' steering instead of a tick ahead of it.
     //
     // The strobe follows the blank of tick 1344 by one tick and falls with the
     // next blank, so it costs a single switching instant. The unblanked ticks
-    // from the strobe to the period's end then hold 45 ticks of one sense sign
-    // and 46 of the other, which keeps every window between two decisions
-    // paired within two ticks.
+    // from the strobe to the period's end then hold almost one slot of each
+    // sense sign, which keeps every window between two decisions paired.
     logic [10:0] fall;
     logic        ref_level;
     logic        sense_level;
@@ -209,7 +209,7 @@ module heiss_ctrl #(
             drive   <= running && tick < HALF_TICKS[10:0];
             sense   <= running && sense_level;
             chop    <= running && (sense_level ~^ ref_level);
-            blank   <= running && (slot_tick == SLOT_TICKS[5:0] - 6'd1 || slot_tick == '0);
+            blank   <= running && slot_tick < 6'd2;
             strobe  <= running && deciding && tick >= STROBE_TICK[10:0] &&
                        tick < STROBE_TICK[10:0] + STROBE_TICKS[10:0];
             int_rst <= running && (period == 0 || (period == 1 && tick < STROBE_TICK[10:0]));

@@ -9,7 +9,7 @@ module heiss_ctrl_tb;
     localparam int TICKS      = 1440;
     localparam int HALF       = 720;
     localparam int SLOT       = 48;
-    localparam int STROBE     = 1346;
+    localparam int STROBE     = 1347;
     localparam int STROBE_LEN = 45;
     localparam int WINDOW_MAX = 2;
     localparam real PI        = 3.14159265358979;
@@ -156,7 +156,7 @@ module heiss_ctrl_tb;
                 fail($sformatf("sense at period %0d tick %0d", period, tick));
             if (chop !== want_chop)
                 fail($sformatf("chop at period %0d tick %0d", period, tick));
-            if (blank !== (tick % SLOT == SLOT - 1 || tick % SLOT == 0))
+            if (blank !== (tick % SLOT < 2))
                 fail($sformatf("blank at tick %0d", tick));
             if (strobe !== (period >= 2 && tick >= STROBE && tick < STROBE + STROBE_LEN))
                 fail($sformatf("strobe at period %0d tick %0d", period, tick));
