@@ -51,7 +51,9 @@ that will carry the test and stands in signoff/pending until then.
      - Blanking around all 30 slot boundaries, tick 0 included: the chopper
        opens and the gm outputs are shorted.
      - phase_error at every corner; the controller bench checks every blank
-       pulse. The model's skew figure is pending (model).
+       pulse. The model's skew figure is pending (model). blank now rises
+       on the sense edge, and the chopper opens within a nanosecond of the
+       sinks' steering (failure note 5.3); that residual skew is open.
    * - DR-4
      - 100 pC at psi + 90 degrees on 100 pF is 1.0 V per side at ff_hot.
      - Serious
@@ -185,7 +187,7 @@ that will carry the test and stands in signoff/pending until then.
        sense x ref summed to zero only over ticks 0 to 1439, so every window
        held +-44 ticks of gm offset: 0.13 degrees per mV.
      - Serious
-     - The strobe rises at tick 1346, one tick after the blank of tick 1344
+     - The strobe rises at tick 1347, one tick after the blank of tick 1344
        has closed, so the unblanked ticks from the strobe to the period's
        end hold 45 ticks of one sense sign and 46 of the other.
      - The controller bench sums sense x ref outside blank over every
@@ -197,7 +199,7 @@ that will carry the test and stands in signoff/pending until then.
        period of latency than the silicon: a forced dout read n47 = 30
        instead of 31.
      - Serious
-     - The strobe at tick 1346 reaches the comparator about 58 ticks before
+     - The strobe at tick 1347 reaches the comparator about 57 ticks before
        the controller samples dout, inside the same period.
      - cosim_latency row (benches/latency.spice): dout forced high from the
        first strobe must read n47 = 31; the old timing reads 30.

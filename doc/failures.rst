@@ -185,11 +185,15 @@ schematic runs.
    reduction XOR against x instead.
 
 5.3 Blank on the sense edge
-   To save a switching instant, blank was made to rise on the clock edge
-   that moves sense and chop. The sinks then steer from the fast edge of
-   their level shifter while the chopper opens from the slow one, a
-   nanosecond or two later, which is the skew that DR-3 blanks out. The
-   sense edges inside blank cost few time points, because the chopper is
-   open, so blank again opens one tick ahead of each slot boundary, and the
-   strobe moved from tick 1347 to tick 1346 to keep every decision window
-   paired.
+   To save a switching instant at every slot boundary, blank rises on the
+   clock edge that moves sense and chop. The sinks then steer from the fast
+   edge of the sense level shifter while the chopper opens from the slow
+   edge of the blank one. In a 16 us run at tt (commit a93fcb6), at three
+   slot boundaries, the gate of the newly selected chopping path turned on
+   for 0.2 to 0.8 ns before blank closed both paths, and the sinks began to
+   steer up to 0.6 ns before both chopping switches were off. That is the
+   skew that DR-3 blanks out, now below a nanosecond. Putting blank a tick ahead of each sense edge
+   again (strobe at tick 1346) removed it, but every long run at tt then
+   stopped with "timestep too small" at one of the lone blank edges within
+   26 us, in both step sequences tried, so the shared edge stays. The
+   residual skew is open and is seen only through the loop rows.

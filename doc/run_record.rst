@@ -59,8 +59,8 @@ machine.
    * - First circuit, xtrtol 20, inverted power-down bridge replaced
      - 380
      - about 270 s
-   * - blank rising on the sense edge (since reverted, failures 5.3), sinks
-       driven by the level shifters, new phase generator
+   * - blank rising on the sense edge, sinks driven by the level
+       shifters, new phase generator
      - 280
      - about 180 s
    * - gm outputs without compensation capacitors
