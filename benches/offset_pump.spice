@@ -14,8 +14,11 @@ offset_pump: OTA offset pumped through the gm output at blank
 * The supply ramps from zero in power-down, because the SC CMFB's control
 * node has no DC path and leaves no operating point.
 Vdda  vdda 0    pwl(0 0 1u {vdd})
+* pd through 100 ohm, about the output resistance of a buffer. Through 1 kohm
+* the gates' coupling at the blank edges stopped the tt run with "timestep
+* too small" at node pd.
 Vpd   pdsrc 0   pwl(0 0 1u {vdd} 2u {vdd} 2.005u 0)
-Rpd   pdsrc pd  1k
+Rpd   pdsrc pd  100
 
 * bench reference currents with a 20 Mohm source resistance
 Iibg1 vdda ibg1 pwl(0 0 1u 10u)

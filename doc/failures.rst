@@ -172,6 +172,15 @@ schematic runs.
    before the other falls, and one enable gate per sink type sits at the
    top level. The macro lost 82 MOS instances.
 
+4.10 Offset pump deck stopped at tt
+   The offset_pump deck ran at ss_cold and ff_hot but stopped at tt with
+   "timestep too small" at node pd, at a blank edge 72 us in, also with 100
+   Newton iterations, rshunt, 5 ns blank edges or a 20 ns maximum step. pd
+   reached the gm and the integrator through 1 kohm from the bench source
+   and only gates hang on it, so the gates' coupling at the blank edges
+   moved it. Through 100 ohm, about a buffer's output resistance, the run
+   reaches its end and reads 4.2 mdeg/mV.
+
 5 Controller
 ============
 

@@ -23,23 +23,46 @@ runs named, so their CPU times are longer than on an idle machine.
      - Time points
      - Iterations
      - Outcome
-   * - supply, tt, commit 23b9fbd (signoff sim, nine runs on eight cores)
+   * - supply, tt, CI run of commit a93fcb6
      - 434 us, four drive periods
+     - 1,131 s
+     - 38,133
+     - 150,741
+     - ran to its end; 332.9 uA readout current
+   * - wakeup, tt, same CI run
+     - 420 us
+     - 1,100 s
+     - 36,624
+     - 144,802
+     - ran to its end; 317.5 us
+   * - wakeup, ss_cold, same CI run
+     - 420 us
+     - 1,123 s
+     - 37,507
+     - 148,368
+     - ran to its end; 317.5 us
+   * - wakeup, ff_hot, same CI run
+     - 420 us
+     - 1,130 s
+     - 37,707
+     - 149,716
+     - ran to its end; 377.2 us
+   * - supply, tt, signoff sim at commit 23b9fbd, nine runs on eight cores
+     - 434 us
      - 748 s
      - 38,133
      - 150,741
-     - ran to its end; 333 uA readout current
-   * - wakeup, tt, ss_cold, ff_hot, commit a8061bf (nine runs on eight cores)
-     - 420 us each
-     - about 630 s each
-     - see CI
-     - see CI
-     - all three ran to their end
+     - the same run with less load on the machine
 
-That is about 180 s of CPU per drive period at tt, four times the budget,
-and about 95 minutes for a loop run. The loop rows therefore stay pending in
-CI, where the loop deck stops at a 5-minute limit, and make loop runs tt
-outside CI (section 3).
+The CI run shared the machine with three loop runs and the tight run of
+section 4, about twelve runs on eight cores, which inflates CPU time: the
+same supply run took 748 s with less load. About 9,500 time points a drive
+period at about 4 Newton iterations a point and 5 ms an iteration make about
+180 s of CPU per period at tt on a lightly loaded machine, four times the
+budget, and about 95 minutes for a loop run.
+
+The loop rows therefore stay pending in CI, where the loop deck stops at a
+5-minute limit, and make loop runs tt outside CI (section 3).
 
 2 What changed the cost
 =======================

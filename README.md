@@ -32,26 +32,24 @@ paper 19.8).
 
 ## 2 Results
 
-The table lists every row of the specification with the figures measured so
-far. Every transistor figure is from the schematic netlists (no layout is
-drawn yet), simulated with `signoff sim` of the named bench, one ngspice
-thread, at commit f009254 unless the row says otherwise; the stability rows
-come from the bench as changed in the commit that adds this table. Rows
-marked pending are listed in signoff/pending with their reasons.
+The table lists every row of the specification and the project's own rows
+with the figures of the CI run of commit COMMIT_CI (`signoff run`, schematic
+netlists, no layout drawn yet, one ngspice thread a run). Rows marked pending
+are listed in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
-| phase_error | <= 0.25 deg | pending | pending | pending | loop, schematic (one run takes about 7 h) |
+| phase_error | <= 0.25 deg | pending | pending | pending | loop, schematic (about 95 minutes a run, stopped in CI) |
 | phase_track (44, 46 deg) | <= 0.25 deg | pending | | | loop, schematic |
 | phase_error_mismatch (8 samples, 3.0 V) | <= 0.25 deg | pending | | | loop, schematic |
-| wakeup | <= 500 us | pending | pending | pending | wakeup, schematic |
-| pd_current | <= 2 uA | | | 0.0156 uA | pd, schematic |
-| supply_current | <= 500 uA | pending | | | supply, schematic |
+| wakeup | <= 500 us | 317.5 us | 317.5 us | 377.2 us | wakeup, schematic |
+| pd_current | <= 2 uA | | | 0.0158 uA | pd, schematic |
+| supply_current | <= 500 uA | 332.9 uA | | | supply, schematic |
 | gm_noise | <= 12 nV/rtHz | 10.13 | 9.05 | 11.65 | noise, schematic, .noise estimate |
 | drive_regulation (30 samples, code 0) | <= 1 % | | 0.00083 to 0.00091 % | | drive, schematic |
-| ota_phase_margin | >= 60 deg | 92.0 deg | 91.8 deg | 92.2 deg | stability, schematic |
-| cmfb_phase_margin | >= 45 deg | 94.1 deg | 96.6 deg | 92.9 deg | stability, schematic |
-| cm_settling | <= 50 us | 30.4 us | 32.7 us | 37.4 us | stability, schematic |
+| ota_phase_margin | >= 60 deg | 91.8 deg | 91.7 deg | 92.0 deg | stability, schematic |
+| cmfb_phase_margin | >= 45 deg | 66.5 deg | 59.0 deg | 75.3 deg | stability, schematic |
+| cm_settling | <= 50 us | 32.1 us | 34.6 us | 30.5 us | stability, schematic |
 | bias_startup | <= 100 us | 9.91 us | 9.86 us | 9.85 us | startup, schematic (the supply ramp itself is 10 us) |
 | resolution | <= 3 mdeg | not built | | | model |
 | resolution_stretch | <= 1.5 mdeg | not built | | | model |
@@ -60,15 +58,18 @@ marked pending are listed in signoff/pending with their reasons.
 | logic_bench | 0 failures | 0 | | | logic, Icarus |
 | logic_reset | 0 unknown outputs | 0 | | | logic, Icarus |
 | flow_violations, setup_slack, hold_slack | 0, >= 0 ns, >= 0 ns | not built | | | flow |
-| gm_delta (project) | <= 100 ppm | 177 ppm | 150 ppm | 263 ppm | gm_dc, schematic; missed |
-| gm_rout (project) | >= 100 Mohm | 2008 | 1542 | 2014 | gm_dc, schematic |
+| gm_delta (project) | <= 100 ppm | 159 ppm | 89 ppm | 258 ppm | gm_dc, schematic; missed |
+| gm_rout (project) | >= 100 Mohm | 1860 | 1510 | 1768 | gm_dc, schematic |
 | sense_rout (project) | >= 10 Mohm | 47.3 | 47.6 | 43.4 | sink_rout, schematic |
+| ota_offset_pump (project) | <= 8 mdeg/mV | 4.21 | 4.67 | 4.08 | offset_pump, schematic |
+| cosim_latency (project) | 0 | 0 | | | latency, controller and bridges only |
 | integrator_swing_p, _n (project) | <= 0.9 V | pending | pending | pending | loop, schematic |
 
-The readout current is not measured on the whole macro yet. The blocks
-draw, at tt in their own benches: gm 169 uA with its CMFB, OTA and
-integrator 101 uA, bias 25 uA of its own (gm_dc, integrator_tran and startup
-benches).
+The wake-up decks and the supply deck run the whole macro to their end at
+every corner they are judged at, about 37,000 time points for 420 to 434 us.
+The loop deck does not: at about 180 s of CPU per drive period a loop run
+takes about 95 minutes, four times the budget, so its rows stay pending
+(doc/run_record.rst).
 
 ## 3 Sign-off
 
