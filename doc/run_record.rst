@@ -121,9 +121,29 @@ only moved trtol 20 from the harness into the decks. Results are pending.
 4 Settings against a tight run
 ==============================
 
-make accuracy runs the first three decisions at tt with the loop decks'
-settings (gear, reltol 1e-4, trtol 20, 1 us maximum step) and with trtol 1
-and a 10 ns maximum step. Results are pending.
+make accuracy at commit a93fcb6 (cells and decks as in 6a23cdd) ran the
+first three decisions at tt, 546 us each, once with the loop decks' settings
+(gear, reltol 1e-4, trtol 20, 1 us maximum step) and once with trtol 1 and a
+10 ns maximum step, while CI and three loop runs shared the machine. Both ran
+to their end. One count is the sum of the tight run's two steps of the
+integrator state from one decision to the next, since at 45 degrees each
+period moves the state by about half a count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU
+     - State at strobes 1, 2, 3 (mV, int_p - int_n)
+   * - loop settings
+     - 1,476 s
+     - -0.5758, 0.1696, 0.9305
+   * - tight
+     - 3,005 s
+     - -0.5685, 0.1731, 0.9416
+
+One count is 1.510 mV, the largest difference 11 uV, 0.73 % of one count,
+within the 1 % asked for, and the three decisions are the same.
 
 5 CI time
 =========
