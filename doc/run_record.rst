@@ -23,27 +23,27 @@ runs named, so their CPU times are longer than on an idle machine.
      - Time points
      - Iterations
      - Outcome
-   * - supply, tt, CI run of commit a93fcb6
+   * - supply, tt, CI run of commit 6a23cdd
      - 434 us, four drive periods
-     - 1,131 s
+     - 947 s
      - 38,133
      - 150,741
      - ran to its end; 332.9 uA readout current
    * - wakeup, tt, same CI run
      - 420 us
-     - 1,100 s
+     - 931 s
      - 36,624
      - 144,802
      - ran to its end; 317.5 us
    * - wakeup, ss_cold, same CI run
      - 420 us
-     - 1,123 s
+     - 917 s
      - 37,507
      - 148,368
      - ran to its end; 317.5 us
    * - wakeup, ff_hot, same CI run
      - 420 us
-     - 1,130 s
+     - 955 s
      - 37,707
      - 149,716
      - ran to its end; 377.2 us
@@ -54,12 +54,12 @@ runs named, so their CPU times are longer than on an idle machine.
      - 150,741
      - the same run with less load on the machine
 
-The CI run shared the machine with three loop runs and the tight run of
-section 4, about twelve runs on eight cores, which inflates CPU time: the
-same supply run took 748 s with less load. About 9,500 time points a drive
-period at about 4 Newton iterations a point and 5 ms an iteration make about
-180 s of CPU per period at tt on a lightly loaded machine, four times the
-budget, and about 95 minutes for a loop run.
+The CI run shared the machine with three loop runs of section 3, about eleven
+runs on eight cores, which inflates CPU time: the same supply run took 748 s
+with less load, and 1,131 s in the CI run of a93fcb6 with about thirteen.
+About 9,500 time points a drive period at about 4 Newton iterations a point
+and 5 ms an iteration make about 180 s of CPU per period at tt on a lightly
+loaded machine, four times the budget, and about 95 minutes for a loop run.
 
 The loop rows therefore stay pending in CI, where the loop deck stops at a
 5-minute limit, and make loop runs tt outside CI (section 3).
@@ -148,4 +148,8 @@ within the 1 % asked for, and the three decisions are the same.
 5 CI time
 =========
 
-Pending.
+.ci/run at commit 6a23cdd, in a fresh clone with a copy of shared/ beside it
+and an empty HOME, took 22.5 minutes on this machine while the three loop
+runs of section 3 ran beside it; its spec check took 1,337 s and ended
+SIGNOFF OPEN. The 13 loop runs stop at their 5-minute limit; the wake-up
+and supply runs, about 16 minutes each there, set the length.

@@ -33,7 +33,7 @@ paper 19.8).
 ## 2 Results
 
 The table lists every row of the specification and the project's own rows
-with the figures of the CI run of commit COMMIT_CI (`signoff run`, schematic
+with the figures of the CI run of commit 6a23cdd (`signoff run`, schematic
 netlists, no layout drawn yet, one ngspice thread a run). Rows marked pending
 are listed in signoff/pending with their reasons.
 
