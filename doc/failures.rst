@@ -40,14 +40,27 @@ schematic runs.
 1.6 CMFB unstable while blanked
    With the chopper open the gm outputs see almost no capacitance and the
    CMFB loop had -51 degrees of margin. Long sense devices, 1 pF on each
-   output and smaller sinks give 60 degrees blanked and 94 degrees loaded
-   (stability bench, tt).
+   output and smaller sinks gave 60 degrees blanked and 94 degrees loaded
+   (stability bench, tt); the 1 pF later went for DR-19 (1.8).
 
 1.7 Delta-Gm still over its limit
    The pair's Vds still moves 3 to 4 mV with the drive step through the
    follower's DIBL, and the top source's output resistance changes at
-   ff_hot. gm_dc reads 150 to 263 ppm against 100. A longer follower made
-   ff_hot worse (6100 ppm). The row is pending.
+   ff_hot. gm_dc read 150 to 263 ppm against 100, and 89 to 258 ppm after
+   1.8. A longer follower made ff_hot worse (6100 ppm). The row is pending.
+
+1.8 Blank short pumped OTA offset
+   The blank short reset the 1.1 pF on each gm output to the middle of the
+   two virtual grounds. Each reconnection then drew C * Vos / 2 from them
+   with the same sign, 68 mdeg of tracked phase per mV of OTA offset
+   (offset_pump, tt). The output capacitors of 1.6 were removed. The CMFB is
+   now compensated by a lag on five sixths of each output sink (2 Mohm,
+   6 pF), with smaller sense devices and folding cascodes, so about 20 fF a
+   side remains. The chopper's short also overlapped its chopping switches
+   by about 0.5 ns at each blank edge, so the short's gate now waits for
+   both chopping gates and they wait for it. offset_pump reads 4.2, 4.7 and
+   4.1 mdeg/mV at tt, ss_cold and ff_hot; the CMFB margin is 59 to 75
+   degrees loaded.
 
 2 Integrator and OTA
 ====================
