@@ -113,10 +113,34 @@ long deck is judged only after it has run to its end.
 3 Loop at tt outside CI
 =======================
 
-make loop at commit 23b9fbd runs the tt corner at 45, 44 and 46 degrees
-outside CI, one ngspice thread each, while CI ran on the same machine. The
-cells and the loop deck's settings are the same up to commit 75ca47c, which
-only moved trtol 20 from the harness into the decks. Results are pending.
+make loop at commit a93fcb6 (cells and the loop deck as in 6a23cdd) started
+the tt corner at 45, 44 and 46 degrees, one ngspice thread each, beside CI
+and the accuracy runs.
+
+The 46-degree run stopped with "timestep too small" (cause unrecorded) at
+2.692 ms, 24.9 drive periods after power-down release, after 234,396 time
+points and 1,854,380 iterations, about 9,400 points a period. ngspice
+reported 9,872 s of transient analysis time, more than the 82 minutes that
+the process ran, so that figure is not taken as CPU time here. The trace
+that the deck writes after its run gives the first 22 decisions:
+0111111111111111111111. The differential integrator state at the strobes
+was -0.57, 0.17, 0.93 mV and so on up to 15.52 mV: it rose by 0.74 to
+0.77 mV every period, with the 43-degree reference in the first counted
+period and the 47-degree one after it. The reference chosen therefore
+hardly moved the integrator, where a count should move it by several mV
+(about 8 mV from the plan's phase slope of 11 uV per degree, Gm 0.29 mS and
+C_int 170 pF), and the loop did not come off the upper reference at 46
+degrees. The differential output swings by about 156 mV within each period,
+the untrimmed baseline. doc/loop_tt_46.png, drawn by doc/plot_loop.py from
+that trace, shows the integrator outputs and the decisions.
+
+The 45 and 44-degree runs were still running when this record was written.
+This is an open fault of the loop, to be found before the loop rows can be
+met: the feedback through the reference is far weaker than planned, and a
+steady drift of about 0.75 mV a period dominates. Its cause was not found
+in this session; the demodulated signal at the gm input, the reference
+edges at the chopper and the sink steering are the first things to look
+at.
 
 4 Settings against a tight run
 ==============================
@@ -142,8 +166,13 @@ period moves the state by about half a count.
      - 3,005 s
      - -0.5685, 0.1731, 0.9416
 
-One count is 1.510 mV, the largest difference 11 uV, 0.73 % of one count,
-within the 1 % asked for, and the three decisions are the same.
+By that definition one count is 1.510 mV and the largest difference 11 uV,
+0.73 % of one count, and the three decisions are the same. The definition
+assumes that the loop is tracking, and section 3 shows that it was not: the
+state rose by the same step under both references. Against the plan's count
+of about 8 mV the same difference is about 0.14 %. Either way it is within
+the 1 % asked for, but the check should be repeated with a count measured
+from the references once the loop tracks.
 
 5 CI time
 =========
