@@ -69,7 +69,10 @@ The wake-up decks and the supply deck run the whole macro to their end at
 every corner they are judged at, about 37,000 time points for 420 to 434 us.
 The loop deck does not: at about 180 s of CPU per drive period a loop run
 takes about 95 minutes, four times the budget, so its rows stay pending
-(doc/run_record.rst).
+(doc/run_record.rst). A loop run at 46 degrees outside CI stopped after 25
+periods, and its trace shows an open fault: the integrator state at the
+strobe rose by the same 0.75 mV a period under either reference, so the
+loop stayed on the 47-degree reference (doc/loop_tt_46.png).
 
 ## 3 Sign-off
 
