@@ -56,10 +56,13 @@ quit
 * Integrator swing per side, from its output common mode at vdda / 2
 * ----------------------------------------------------------------------------
 
-.meas tran int_p_max max v(xdut.int_p) from={t_count} to={t_end}
-.meas tran int_p_min min v(xdut.int_p) from={t_count} to={t_end}
-.meas tran int_n_max max v(xdut.int_n) from={t_count} to={t_end}
-.meas tran int_n_min min v(xdut.int_n) from={t_count} to={t_end}
+* The window ends before the controller powers the macro down after its
+* last period, which pulls both outputs to ground.
+.param t_swing  = {t_wake + 34 * period}
+.meas tran int_p_max max v(xdut.int_p) from={t_count} to={t_swing}
+.meas tran int_p_min min v(xdut.int_p) from={t_count} to={t_swing}
+.meas tran int_n_max max v(xdut.int_n) from={t_count} to={t_swing}
+.meas tran int_n_min min v(xdut.int_n) from={t_count} to={t_swing}
 .meas tran swing_p_v param='max(int_p_max - vdd / 2, vdd / 2 - int_p_min)'
 .meas tran swing_n_v param='max(int_n_max - vdd / 2, vdd / 2 - int_n_min)'
 

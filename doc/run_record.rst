@@ -134,7 +134,19 @@ degrees. The differential output swings by about 156 mV within each period,
 the untrimmed baseline. doc/loop_tt_46.png, drawn by doc/plot_loop.py from
 that trace, shows the integrator outputs and the decisions.
 
-The 45 and 44-degree runs were still running when this record was written.
+The 45 and 44-degree runs ran to their end, the first whole-macro loop
+runs to do so: 320,364 time points and 1,266,060 iterations each, about
+9,400 points a period, and ngspice reported 6,130 s of transient analysis
+time for each. Both read n47 = 30 of 32, a tracked phase of 46.75 degrees,
+so phase_error is 1.75 degrees at 45 and 2.75 degrees at 44, missed. Their
+decisions were 0 and then 1 in every period, and at 45 degrees the state at
+the strobes rose by 0.77 mV a period from -0.6 to 23.2 mV, the same fault
+as at 46 degrees. Both printed a swing of 1.65 V per side, because the
+deck's window reached past the end of the conversion, where the controller
+powers the macro down and the outputs fall to ground; the window now ends
+with the last period (after the CI run of 6a23cdd, not yet run). Within
+that window the 45-degree trace holds 0.27 V on int_p and 0.25 V on int_n
+from vdda / 2.
 This is an open fault of the loop, to be found before the loop rows can be
 met: the feedback through the reference is far weaker than planned, and a
 steady drift of about 0.75 mV a period dominates. Its cause was not found

@@ -39,8 +39,8 @@ are listed in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
-| phase_error | <= 0.25 deg | pending | pending | pending | loop, schematic (about 95 minutes a run, stopped in CI) |
-| phase_track (44, 46 deg) | <= 0.25 deg | pending | | | loop, schematic |
+| phase_error | <= 0.25 deg | pending (1.75 deg outside CI, missed) | pending | pending | loop, schematic (about 95 minutes a run, stopped in CI) |
+| phase_track (44, 46 deg) | <= 0.25 deg | pending (2.75 deg at 44 outside CI, missed) | | | loop, schematic |
 | phase_error_mismatch (8 samples, 3.0 V) | <= 0.25 deg | pending | | | loop, schematic |
 | wakeup | <= 500 us | 317.5 us | 317.5 us | 377.2 us | wakeup, schematic |
 | pd_current | <= 2 uA | | | 0.0158 uA | pd, schematic |
@@ -69,10 +69,12 @@ The wake-up decks and the supply deck run the whole macro to their end at
 every corner they are judged at, about 37,000 time points for 420 to 434 us.
 The loop deck does not: at about 180 s of CPU per drive period a loop run
 takes about 95 minutes, four times the budget, so its rows stay pending
-(doc/run_record.rst). A loop run at 46 degrees outside CI stopped after 25
-periods, and its trace shows an open fault: the integrator state at the
-strobe rose by the same 0.75 mV a period under either reference, so the
-loop stayed on the 47-degree reference (doc/loop_tt_46.png).
+(doc/run_record.rst). Outside CI, make loop at tt ran the 45 and 44-degree
+cases to their end: both read n47 = 30 of 32, 46.75 degrees, so phase_error
+is 1.75 and 2.75 degrees, missed; the 46-degree run stopped after 25
+periods. Their traces show an open fault: the integrator state at the strobe
+rose by the same 0.75 mV a period under either reference, so the loop
+stayed on the 47-degree reference (doc/loop_tt_46.png).
 
 ## 3 Sign-off
 
