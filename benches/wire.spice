@@ -17,10 +17,10 @@
 * power-down, where no current flows, cannot settle on a negative resistance.
 
 * electrical
-Bwire   top  bottom  I = V(top, bottom) / (r0 * (1 + alpha * (temper + limit(V(rise), -50, 500) - 27)))
+Bwire   top  bottom  I = V(top, bottom) / (r0 * (1 + alpha * (temper + max(min(V(rise), 500), -50) - 27)))
 
 * thermal
-Bheat   0    rise    I = V(top, bottom) * V(top, bottom) / (r0 * (1 + alpha * (temper + limit(V(rise), -50, 500) - 27)))
+Bheat   0    rise    I = V(top, bottom) * V(top, bottom) / (r0 * (1 + alpha * (temper + max(min(V(rise), 500), -50) - 27)))
 Rth     rise 0       {rth}
 Cth     rise 0       {cth}
 .ends hot_wire
