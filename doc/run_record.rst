@@ -147,12 +147,15 @@ powers the macro down and the outputs fall to ground; the window now ends
 with the last period (after the CI run of 6a23cdd, not yet run). Within
 that window the 45-degree trace holds 0.27 V on int_p and 0.25 V on int_n
 from vdda / 2.
-This is an open fault of the loop, to be found before the loop rows can be
-met: the feedback through the reference is far weaker than planned, and a
-steady drift of about 0.75 mV a period dominates. Its cause was not found
-in this session; the demodulated signal at the gm input, the reference
-edges at the chopper and the sink steering are the first things to look
-at.
+The cause was the bench, not the macro. The wire model limited its rise
+with limit(), which reads 0 in an ngspice B-source, so from commit a449253
+on the bench wires kept their resistance at ambient and carried no thermal
+signal: a 340 us run showed the demodulated gm input flat at about 0.75 mV
+through the period. The rise is now clamped with min and max (commit
+33b4aec). Every whole-macro figure in this record and in the CI runs of
+a93fcb6 and 6a23cdd (wake-up, readout current, the accuracy check and these
+loop runs) was therefore made with wires that do not heat; the loop runs
+must be repeated.
 
 4 Settings against a tight run
 ==============================

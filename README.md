@@ -39,8 +39,8 @@ are listed in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
-| phase_error | <= 0.25 deg | pending (1.75 deg outside CI, missed) | pending | pending | loop, schematic (about 95 minutes a run, stopped in CI) |
-| phase_track (44, 46 deg) | <= 0.25 deg | pending (2.75 deg at 44 outside CI, missed) | | | loop, schematic |
+| phase_error | <= 0.25 deg | pending (1.75 deg outside CI with a faulty bench wire) | pending | pending | loop, schematic (about 95 minutes a run, stopped in CI) |
+| phase_track (44, 46 deg) | <= 0.25 deg | pending (2.75 deg at 44 outside CI with a faulty bench wire) | | | loop, schematic |
 | phase_error_mismatch (8 samples, 3.0 V) | <= 0.25 deg | pending | | | loop, schematic |
 | wakeup | <= 500 us | 317.5 us | 317.5 us | 377.2 us | wakeup, schematic |
 | pd_current | <= 2 uA | | | 0.0158 uA | pd, schematic |
@@ -72,9 +72,11 @@ takes about 95 minutes, four times the budget, so its rows stay pending
 (doc/run_record.rst). Outside CI, make loop at tt ran the 45 and 44-degree
 cases to their end: both read n47 = 30 of 32, 46.75 degrees, so phase_error
 is 1.75 and 2.75 degrees, missed; the 46-degree run stopped after 25
-periods. Their traces show an open fault: the integrator state at the strobe
-rose by the same 0.75 mV a period under either reference, so the loop
-stayed on the 47-degree reference (doc/loop_tt_46.png).
+periods. The cause was the bench wire model, whose rise limit read 0 and
+left the wires without a thermal signal, so the loop stayed on the
+47-degree reference (doc/loop_tt_46.png). It is mended in commit 33b4aec;
+the whole-macro figures above were made before that mend and must be
+repeated.
 
 ## 3 Sign-off
 
