@@ -171,13 +171,6 @@ schematic runs.
    resistance, which ran away 0.7 us after power-down release. The rise is
    now limited to -50 to 500 K inside the resistance.
 
-4.7a The rise limit that removed the wire's signal
-   The limit of 4.7 was first written with limit(), which reads 0 in an
-   ngspice B-source, so the wires kept their ambient resistance and the
-   loop runs at tt stayed on the 47-degree reference with the integrator
-   drifting by the same step under either reference. The clamp is now
-   max(min(rise, 500), -50).
-
 4.8 Stops at controller edges with 1 ns ramps
    The deck still stopped with "timestep too small" at some controller
    edges, with no device named, depending only on the step sequence before
@@ -200,6 +193,13 @@ schematic runs.
    and only gates hang on it, so the gates' coupling at the blank edges
    moved it. Through 100 ohm, about a buffer's output resistance, the run
    reaches its end and reads 4.2 mdeg/mV.
+
+4.11 The rise limit that removed the wire's signal
+   The limit of 4.7 was first written with limit(), which reads 0 in an
+   ngspice B-source, so the wires kept their ambient resistance and the
+   loop runs at tt stayed on the 47-degree reference with the integrator
+   drifting by the same step under either reference. The clamp is now
+   max(min(rise, 500), -50).
 
 5 Controller
 ============
