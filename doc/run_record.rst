@@ -152,7 +152,9 @@ with limit(), which reads 0 in an ngspice B-source, so from commit a449253
 on the bench wires kept their resistance at ambient and carried no thermal
 signal: a 340 us run showed the demodulated gm input flat at about 0.75 mV
 through the period. The rise is now clamped with min and max (commit
-33b4aec). Every whole-macro figure in this record and in the CI runs of
+33b4aec). A 125 us run of the loop deck at tt at that commit shows the
+wire's rise moving between 1.3 and 12.3 K and the gm input, demodulated by
+sense, swinging between +0.54 and -1.62 mV through the first period. Every whole-macro figure in this record and in the CI runs of
 a93fcb6 and 6a23cdd (wake-up, readout current, the accuracy check and these
 loop runs) was therefore made with wires that do not heat; the loop runs
 must be repeated.
