@@ -156,8 +156,11 @@ through the period. The rise is now clamped with min and max (commit
 wire's rise moving between 1.3 and 12.3 K and the gm input, demodulated by
 sense, swinging between +0.54 and -1.62 mV through the first period. Every whole-macro figure in this record and in the CI runs of
 a93fcb6 and 6a23cdd (wake-up, readout current, the accuracy check and these
-loop runs) was therefore made with wires that do not heat; the loop runs
-must be repeated.
+loop runs) was therefore made with wires that do not heat. The CI run of
+33b4aec repeated wake-up and readout current with heating wires: 317.5,
+317.5 and 377.2 us, and 338.3 uA, each deck again to its end (about 720 to
+750 s of transient analysis time and 36,600 to 38,200 points). The loop runs
+and the accuracy check must be repeated.
 
 4 Settings against a tight run
 ==============================

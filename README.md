@@ -42,9 +42,9 @@ are listed in signoff/pending with their reasons.
 | phase_error | <= 0.25 deg | pending (1.75 deg outside CI with a faulty bench wire) | pending | pending | loop, schematic (about 95 minutes a run, stopped in CI) |
 | phase_track (44, 46 deg) | <= 0.25 deg | pending (2.75 deg at 44 outside CI with a faulty bench wire) | | | loop, schematic |
 | phase_error_mismatch (8 samples, 3.0 V) | <= 0.25 deg | pending | | | loop, schematic |
-| wakeup | <= 500 us | 317.5 us | 317.5 us | 377.2 us | wakeup, schematic |
+| wakeup | <= 500 us | 317.5 us | 317.5 us | 377.2 us | wakeup, schematic (the same in the CI run of 33b4aec) |
 | pd_current | <= 2 uA | | | 0.0158 uA | pd, schematic |
-| supply_current | <= 500 uA | 332.9 uA | | | supply, schematic |
+| supply_current | <= 500 uA | 338.3 uA (CI run of 33b4aec, mended wire) | | | supply, schematic |
 | gm_noise | <= 12 nV/rtHz | 10.13 | 9.05 | 11.65 | noise, schematic, .noise estimate |
 | drive_regulation (30 samples, code 0) | <= 1 % | | 0.00083 to 0.00091 % | | drive, schematic |
 | ota_phase_margin | >= 60 deg | 91.8 deg | 91.7 deg | 92.0 deg | stability, schematic |
@@ -74,9 +74,9 @@ cases to their end: both read n47 = 30 of 32, 46.75 degrees, so phase_error
 is 1.75 and 2.75 degrees, missed; the 46-degree run stopped after 25
 periods. The cause was the bench wire model, whose rise limit read 0 and
 left the wires without a thermal signal, so the loop stayed on the
-47-degree reference (doc/loop_tt_46.png). It is mended in commit 33b4aec;
-the whole-macro figures above were made before that mend and must be
-repeated.
+47-degree reference (doc/loop_tt_46.png). It is mended in commit 33b4aec, whose CI run repeated the wake-up
+and supply figures with heating wires (above); the loop runs and the
+accuracy check must be repeated.
 
 ## 3 Sign-off
 
