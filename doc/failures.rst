@@ -201,6 +201,28 @@ schematic runs.
    drifting by the same step under either reference. The clamp is now
    max(min(rise, 500), -50).
 
+4.12 Why a stopped step never recovers
+   When a time point fails to converge, ngspice's transient loop cuts the
+   step by eight and tries again without restoring the last accepted
+   solution. Its built-in devices start the retry from their own stored
+   states, but the OSDI devices (every PSP transistor and rsil resistor of
+   the kit) evaluate at the previous Newton iterate, which after a failed
+   attempt of 100 iterations lies far from the circuit's state. Every retry
+   starts from there, so the step falls to 1.25e-18 s whatever its size.
+   This was read from ngspice's transient and OSDI load code, not measured
+   inside ngspice. The first failure is therefore what must be avoided,
+   and anything that lengthens the steps where the circuit moves fast and
+   nonlinearly invites it. With the loop deck's settings and reltol 1e-3,
+   trapezoidal integration, vntol 1e-5 with abstol 1e-10, or gmin 1e-10,
+   the run stopped during the gm's start-up 1.1 us after power-down release
+   (or, with gmin, at the first edge). The same stop came with the
+   controller replaced by PWL sources, with the sinks disabled, with blank
+   held low, and with 1 nF on each supply, so neither the co-simulation
+   nor the wires nor the supply is the cause. The stop is where the gm's
+   boosters take hold and its outputs rise from 0.17 to 1.7 V in about
+   50 ns. With reltol 1e-4 the same decks run through, so the loop decks
+   keep it.
+
 5 Controller
 ============
 
