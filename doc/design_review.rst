@@ -31,7 +31,10 @@ that will carry the test and stands in signoff/pending until then.
        (rtl/heiss_ctrl.sv).
      - phase_error_mismatch (8 samples at 45.3 degrees, 3.0 V); the controller
        bench checks the polarity of every period against its own model.
-       The loop model's fine sweep is pending (model).
+       The model bench's pairing_deg sweeps 44.5 to 45.5 degrees with
+       0.1 % of drive mismatch and 100 uV of gm offset: 0.004 degrees with
+       the per-reference polarity, 0.29 degrees with one that alternates
+       with the period.
    * - DR-2
      - The drive steps the gm input common mode by 0.23 to 0.35 V; body
        effect moves Gm by 0.1 to 0.2 %, read as 0.2 to 0.45 degrees with the
@@ -51,7 +54,7 @@ that will carry the test and stands in signoff/pending until then.
      - Blanking around all 30 slot boundaries, tick 0 included: the chopper
        opens and the gm outputs are shorted.
      - phase_error at every corner; the controller bench checks every blank
-       pulse. The model's skew figure is pending (model). blank now rises
+       pulse. The loop model has no skew figure yet. blank now rises
        on the sense edge, and the chopper opens within a nanosecond of the
        sinks' steering (failure note 5.3); that residual skew is open.
    * - DR-4
@@ -73,8 +76,8 @@ that will carry the test and stands in signoff/pending until then.
      - Serious
      - Reference delays are run-time inputs; overrange is flagged when no
        decision, or every one, selected the 47-degree reference.
-     - The controller bench's all-zero and all-one cases. model_curve is
-       pending (model).
+     - The controller bench's all-zero and all-one cases; model_curve
+       (model bench), each point on its own 4-degree pair.
    * - DR-7
      - The OTA offset across the virtual grounds leaks through the gm output
        resistance without being chopped: 1 mV reads 0.10 degrees at 3 Mohm.
@@ -117,7 +120,9 @@ that will carry the test and stands in signoff/pending until then.
        tick.
      - Minor
      - The model prints the rounding of its computed delays.
-     - model/wire.py prints it; the model bench is pending (model).
+     - The model bench prints each delay, its falling tick and its
+       rounding: -0.045 and -0.027 degrees at ticks 544 and 560, and
+       0.042 degrees of tracked phase (rounding_deg).
    * - DR-13
      - 2 Rs of 3.6 kohm at 50 uA a device gives 12.3 to 12.7 nV/rtHz.
      - Minor

@@ -51,9 +51,9 @@ are listed in signoff/pending with their reasons.
 | cmfb_phase_margin | >= 45 deg | 66.5 deg | 59.0 deg | 75.3 deg | stability, schematic |
 | cm_settling | <= 50 us | 32.1 us | 34.6 us | 30.5 us | stability, schematic |
 | bias_startup | <= 100 us | 9.91 us | 9.86 us | 9.85 us | startup, schematic (the supply ramp itself is 10 us) |
-| resolution | <= 3 mdeg | not built | | | model |
-| resolution_stretch | <= 1.5 mdeg | not built | | | model |
-| model_curve | <= 0.25 deg | not built | | | model |
+| resolution | <= 3 mdeg | 0.472 mdeg | 0.519 mdeg | 0.438 mdeg | model, on schematic block figures (commit 2a8ab53), .noise estimate |
+| resolution_stretch | <= 1.5 mdeg | 0.472 mdeg | 0.519 mdeg | 0.438 mdeg | model (stretch) |
+| model_curve | <= 0.25 deg | 0.113 deg | 0.129 deg | 0.220 deg | model, OSR 16384 (commit 2a8ab53) |
 | model_agreement | <= 0.15 deg | not built | | | agreement |
 | logic_bench | 0 failures | 0 | | | logic, Icarus |
 | logic_reset | 0 unknown outputs | 0 | | | logic, Icarus |
@@ -77,6 +77,14 @@ left the wires without a thermal signal, so the loop stayed on the
 47-degree reference (doc/loop_tt_46.png). It is mended in commit 33b4aec, whose CI run repeated the wake-up
 and supply figures with heating wires (above); the loop runs and the
 accuracy check must be repeated.
+
+The loop model (doc/model.rst) runs its own block decks at each corner in
+about a minute. It places the reference edges at ticks 544 and 560, where
+the loop decks' controller takes 541 and 559; with those ticks the model
+reads 0.5 degrees high at 45 degrees over 32 periods at tt. It also puts the
+integrator swing at ff_hot at 1.05 V per side, over the 0.9 V of the swing
+rows, because the strobe at tick 1347 lengthens the ramp to the reference's
+falling edge.
 
 ## 3 Sign-off
 
@@ -116,7 +124,7 @@ trtol 1 and a 10 ns maximum step, and prints the difference.
 | cells/ | one SPICE subcircuit a block, and the top level heiss_phase.spice |
 | benches/ | ngspice decks, the bench wire model, the trim codes |
 | rtl/, tb/ | the controller, its self-checking bench and its co-simulation wrapper |
-| model/ | the Python loop model (wire response and reference delays so far) |
+| model/ | the Python loop model and its model bench (doc/model.rst) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review, run record, design failure notes, plot script and plots |
 | tests/ | tests of the model and measurement code, with their inputs in tests/cases/ |
