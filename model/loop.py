@@ -18,23 +18,23 @@ from model import wire
 # Controller timing, in ticks of 0.25 degrees
 # ----------------------------------------------------------------------------
 
-SUBTICKS     = 8
-STEPS        = wire.TICKS * SUBTICKS
-HALF_TICKS   = wire.TICKS // 2
-SLOT_TICKS   = 48
-HALF_SLOTS   = 15
-BLANK_TICKS  = 2
-STROBE_TICK  = 1347
+SUBTICKS      = 8
+STEPS         = wire.TICKS * SUBTICKS
+HALF_TICKS    = wire.TICKS // 2
+SLOT_TICKS    = 48
+HALF_SLOTS    = 15
+BLANK_TICKS   = 2
+STROBE_TICK   = 1347
 RESET_PERIODS = 2
 
 PERIOD = 1.0 / wire.F_DRIVE
-DT = PERIOD / STEPS
+DT     = PERIOD / STEPS
 
-TICK = np.arange(STEPS) // SUBTICKS
+TICK  = np.arange(STEPS) // SUBTICKS
 PHASE = (np.arange(STEPS) + 0.5) / STEPS
 DRIVE = TICK < HALF_TICKS
-OPEN = (TICK % SLOT_TICKS) >= BLANK_TICKS
-HEAD = TICK < STROBE_TICK
+OPEN  = (TICK % SLOT_TICKS) >= BLANK_TICKS
+HEAD  = TICK < STROBE_TICK
 
 # sense pattern for polarity +1: +1 in even slots of each half period
 SENSE = np.where(((TICK // SLOT_TICKS) % HALF_SLOTS) % 2 == 0, 1.0, -1.0)
@@ -43,9 +43,9 @@ SENSE = np.where(((TICK // SLOT_TICKS) % HALF_SLOTS) % 2 == 0, 1.0, -1.0)
 # Bench and design values
 # ----------------------------------------------------------------------------
 
-PAD = 0.5            # bench bond resistance under each wire
+PAD        = 0.5     # bench bond resistance under each wire
 SINK_UNITS = 250     # a sink's units at code 32, its nominal current
-SINK_BASE = 218      # units that every code keeps
+SINK_BASE  = 218     # units that every code keeps
 
 
 def sink_current(nominal, code):
