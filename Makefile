@@ -9,7 +9,7 @@ PYTHON   ?= python3
 
 COSIM_SOURCES := tb/heiss_cosim.sv rtl/heiss_ctrl.sv
 
-.PHONY: all rtl logic loop accuracy test clean
+.PHONY: all rtl logic flow layout_png loop accuracy test clean
 
 all: rtl
 
@@ -33,6 +33,18 @@ logic:
 	mkdir -p $(LOGIC_OUT)
 	$(IVERILOG) -g2012 -o $(LOGIC_OUT)/heiss_ctrl_tb.vvp tb/heiss_ctrl_tb.sv rtl/heiss_ctrl.sv
 	vvp -n $(LOGIC_OUT)/heiss_ctrl_tb.vvp
+
+# ----------------------------------------------------------------------------
+# Controller through the OpenROAD flow, slow and fast corners
+# ----------------------------------------------------------------------------
+
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+flow:
+	flow/run.sh
+
+layout_png:
+	$(LAYOUT_PYTHON) doc/plot_layout.py $(BUILD)/flow doc/controller_layout.png
 
 # ----------------------------------------------------------------------------
 # Main run: the loop at the typical corner
