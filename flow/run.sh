@@ -33,6 +33,7 @@ export TMPDIR=/tmp
 
 rm -rf "$work"
 mkdir -p "$work"
+git -C "$root" describe --always --dirty > "$work/commit.txt" 2>/dev/null || echo unknown > "$work/commit.txt"
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
         NUM_CORES="$cores" finish > "$work/flow.log" 2>&1; then
     tail -n 30 "$work/flow.log" >&2
