@@ -57,7 +57,7 @@ are listed in signoff/pending with their reasons.
 | model_agreement | <= 0.15 deg | not built | | | agreement |
 | logic_bench | 0 failures | 0 | | | logic, Icarus |
 | logic_reset | 0 unknown outputs | 0 | | | logic, Icarus |
-| flow_violations, setup_slack, hold_slack | 0, >= 0 ns, >= 0 ns | not built | | | flow |
+| flow_violations, setup_slack, hold_slack | 0, >= 0 ns, >= 0 ns | 0, 56.103 ns (slow), 0.096 ns (fast) | | | flow, make flow at commit 452e913, not a CI run (section 4) |
 | gm_delta (project) | <= 100 ppm | 159 ppm | 89 ppm | 258 ppm | gm_dc, schematic; missed |
 | gm_rout (project) | >= 100 Mohm | 1860 | 1510 | 1768 | gm_dc, schematic |
 | sense_rout (project) | >= 10 Mohm | 47.3 | 47.6 | 43.4 | sink_rout, schematic |
@@ -97,6 +97,8 @@ Verilog, the IHP kit under PDK_ROOT, signoff), from the repository root:
 make test      # controller and measurement tests, the pending list, signoff run on every configuration
 make loop      # the loop at tt, 45, 44 and 46 degrees, run to their end
 make accuracy  # the loop decks' simulator settings against a tight run
+make flow      # the controller through the OpenROAD flow, with its figures
+make layout_png  # doc/controller_layout.png from the last make flow
 ```
 
 `make loop` runs the whole macro for 34 drive periods, about 95 minutes of
@@ -107,7 +109,25 @@ doc/loop_tt.png from the run's trace (it needs matplotlib). `make accuracy`
 runs the first three decisions twice, with the loop decks' settings and with
 trtol 1 and a 10 ns maximum step, and prints the difference.
 
-`.ci/run` installs the Python packages and runs `make test`.
+`make flow` takes rtl/heiss_ctrl.sv through the stock OpenROAD flow in
+$FLOW_HOME on ihp-sg13g2's 1.2 V cells, with the settings in flow/config.mk
+and the constraints in flow/heiss_ctrl.sdc (74.994 ns clock, 5 % derate early
+and late), and leaves its run in build/flow. It prints the routing
+violations and the worst setup and hold slack over the slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) libraries, read from the flow's reports by
+flow/figures.py, and fails when a report is missing or cannot be read. The run
+of commit 452e913 took 4.5 minutes on two threads and placed 716 cells (fill
+aside) on a die 194.7 um square at 41 % utilisation. It left no routing
+violation, a
+setup slack of 56.103 ns at the slow corner and a hold slack of 0.096 ns at
+the fast corner. doc/controller_layout.png, drawn by doc/plot_layout.py,
+shows that layout. The flow's own KLayout deck (make drc in $FLOW_HOME, run
+once by hand on that layout) flagged only the 15 density rules of the die,
+because the block carries no metal or active fill. The kit's full DRC deck
+was not run.
+
+`.ci/run` installs the Python packages, checks the flow's tools, and runs
+`make test`.
 
 ## 5 Layout of the repository
 
@@ -116,6 +136,7 @@ trtol 1 and a 10 ns maximum step, and prints the difference.
 | cells/ | one SPICE subcircuit a block, and the top level heiss_phase.spice |
 | benches/ | ngspice decks, the bench wire model, the trim codes |
 | rtl/, tb/ | the controller, its self-checking bench and its co-simulation wrapper |
+| flow/ | the controller's OpenROAD flow settings, constraints and report reader |
 | model/ | the Python loop model (wire response and reference delays so far) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review, run record, design failure notes, plot script and plots |
