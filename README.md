@@ -111,20 +111,19 @@ trtol 1 and a 10 ns maximum step, and prints the difference.
 
 `make flow` takes rtl/heiss_ctrl.sv through the stock OpenROAD flow in
 $FLOW_HOME on ihp-sg13g2's 1.2 V cells, with the settings in flow/config.mk
-and the constraints in flow/heiss_ctrl.sdc (74.994 ns clock, 5 % derate early
-and late), and leaves its run in build/flow. It prints the routing
+and the constraints in flow/heiss_ctrl.sdc (74.994 ns clock, 5 % derate
+early and late), and leaves its run in build/flow. It prints the routing
 violations and the worst setup and hold slack over the slow (1.08 V, 125 C)
 and fast (1.32 V, -40 C) libraries, read from the flow's reports by
-flow/figures.py, and fails when a report is missing or cannot be read. The run
-of commit 452e913 took 4.5 minutes on two threads and placed 716 cells (fill
-aside) on a die 194.7 um square at 41 % utilisation. It left no routing
-violation, a
-setup slack of 56.103 ns at the slow corner and a hold slack of 0.096 ns at
-the fast corner. doc/controller_layout.png, drawn by doc/plot_layout.py,
-shows that layout. The flow's own KLayout deck (make drc in $FLOW_HOME, run
-once by hand on that layout) flagged only the 15 density rules of the die,
-because the block carries no metal or active fill. The kit's full DRC deck
-was not run.
+flow/figures.py, and fails when a report is missing or cannot be read. The
+run of commit 452e913 took 4.5 minutes on two threads and placed 716 cells
+(fill aside) on a die 194.7 um square at 41 % utilisation. It left no
+routing violation, a setup slack of 56.103 ns at the slow corner and a hold
+slack of 0.096 ns at the fast corner. doc/controller_layout.png, drawn by
+doc/plot_layout.py, shows that layout. The flow's own KLayout deck (make drc
+in $FLOW_HOME, run once by hand on that layout) flagged only the 15 density
+rules of the die, because the block carries no metal or active fill. The
+kit's full DRC deck was not run.
 
 `.ci/run` installs the Python packages, checks the flow's tools, and runs
 `make test`.
