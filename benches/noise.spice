@@ -33,10 +33,10 @@ XCH   vdda 0 chop chopb 0 vdda gp gn vgp vgn chopper
 * ---- integrator virtual grounds (stand-in) ---------------------------------
 
 * A differential virtual ground whose common mode is left to the gm's CMFB.
-* Each side sees 170 pF to the OTA output, held as an AC ground here.
+* Each side sees 250 pF to the OTA output, held as an AC ground here.
 Vsp   vgp  vc   0
 Vsn   vgn  vc   0
-Cint  vc   0    340p
+Cint  vc   0    500p
 Hp    op   0    Vsp 1
 Hn    on   0    Vsn 1
 XCW1  vgp  0    cparasitic c=50f

@@ -153,9 +153,11 @@ XCc4  blankb 0 cparasitic c=80f
 * Measurement
 * ----------------------------------------------------------------------------
 
-* The integrator is sampled mid-slot at the start of the second and third
-* periods, once both common-mode loops have settled. Its slope over slot 15
-* of the second period, where the baseline is integrated with one sign, gives
+* The integrator is sampled mid-slot at the start of the fourth and fifth
+* periods. Both common-mode loops settle within the first three periods at
+* every corner; with 250 pF of C_int the gm's settles too slowly at ss_cold
+* for a window one period after reset. Its slope over slot 15 of the fourth
+* period, where the baseline is integrated with one sign, gives
 * Gm / C_int. One degree of tracked phase is taken as 9 uV of demodulated
 * mean at the gm input, the smallest phase slope of the three corners, so the
 * figure is an upper bound at each of them. The difference between the two
@@ -163,22 +165,22 @@ XCc4  blankb 0 cparasitic c=80f
 * resistance.
 .control
   save v(op1) v(on1) v(op2) v(on2) i(vosp1) i(vosn1) i(vosp2) i(vosn2)
-  tran 50n 219u uic
+  tran 50n 435u uic
 
   let vd1 = v(op1) - v(on1)
   let vd2 = v(op2) - v(on2)
   let id1 = (i(vosp1) + i(vosn1)) / 2
   let id2 = (i(vosp2) + i(vosn2)) / 2
-  meas tran vd1_start find vd1 at=109.8u
-  meas tran vd1_end   find vd1 at=217.8u
-  meas tran vd2_start find vd2 at=109.8u
-  meas tran vd2_end   find vd2 at=217.8u
-  meas tran ramp1_a   find vd1 at=162.5u
-  meas tran ramp1_b   find vd1 at=165.5u
-  meas tran ramp2_a   find vd2 at=162.5u
-  meas tran ramp2_b   find vd2 at=165.5u
-  meas tran iout1     avg  id1 from=162.5u to=165.5u
-  meas tran iout2     avg  id2 from=162.5u to=165.5u
+  meas tran vd1_start find vd1 at=325.8u
+  meas tran vd1_end   find vd1 at=433.8u
+  meas tran vd2_start find vd2 at=325.8u
+  meas tran vd2_end   find vd2 at=433.8u
+  meas tran ramp1_a   find vd1 at=378.5u
+  meas tran ramp1_b   find vd1 at=381.5u
+  meas tran ramp2_a   find vd2 at=378.5u
+  meas tran ramp2_b   find vd2 at=381.5u
+  meas tran iout1     avg  id1 from=378.5u to=381.5u
+  meas tran iout2     avg  id2 from=378.5u to=381.5u
 
   let drift1 = vd1_end - vd1_start
   let drift2 = vd2_end - vd2_start

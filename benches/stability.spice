@@ -31,7 +31,7 @@ Cinn   outn   0   50f
 * ---- common-mode kick -------------------------------------------------------
 * 0.48 pC onto the CMFB control node lifts the output common mode by 0.2 V at
 * its peak. Settled means back within 2 mV (1 % of the kick).
-Vkick  kick   0   PULSE(0 2 60.8u 10n 10n 1 2)
+Vkick  kick   0   PULSE(0 2 122u 10n 10n 1 2)
 Ckick  kick   xdut.cmfb 0.24p
 
 * ---- loop replica -----------------------------------------------------------
@@ -40,12 +40,12 @@ Ckick  kick   xdut.cmfb 0.24p
 * The CMFB loop is opened at the sink gates.
 Iibr   vdda   ibr 10u
 Xotar  vdda 0 ibr 0 vdda rgpin rgnin routp routn rctlin ota
-XCrp   rgp    routn cap_cmim w=336.7u l=336.7u
-XCrn   rgn    routp cap_cmim w=336.7u l=336.7u
+XCrp   rgp    routn cap_cmim w=408.2u l=408.2u
+XCrn   rgn    routp cap_cmim w=408.2u l=408.2u
 XCcp   rctl   routp cap_cmim w=18.3u l=18.3u
 XCcn   rctl   routn cap_cmim w=18.3u l=18.3u
-XCWrp  routp  0   cparasitic c=1.7p
-XCWrn  routn  0   cparasitic c=1.7p
+XCWrp  routp  0   cparasitic c=2.5p
+XCWrn  routn  0   cparasitic c=2.5p
 XCWgp  rgp    0   cparasitic c=50f
 XCWgn  rgn    0   cparasitic c=50f
 Crlp   routp  0   50f
@@ -107,13 +107,13 @@ Rgc6  0  g_blankb1  1k
 
 * ---- load: chopper into integrator virtual grounds -------------------------
 
-* Each virtual ground sees C_int of 170 pF to its OTA output, an AC ground
+* Each virtual ground sees C_int of 250 pF to its OTA output, an AC ground
 * for common mode while the integrator's SC CMFB holds that output, plus
 * 0.3 pF of OTA input and 50 fF of wire.
 .subckt vgload vdda chop chopb blank blankb gp gn
 XCH   vdda 0 chop chopb blank blankb gp gn vgp vgn chopper
-Cip   vgp  0    170p
-Cin   vgn  0    170p
+Cip   vgp  0    250p
+Cin   vgn  0    250p
 XCW1  vgp  0    cparasitic c=0.35p
 XCW2  vgn  0    cparasitic c=0.35p
 .ends vgload
@@ -228,14 +228,14 @@ alter @igiba[dc] = 0
 alter @igibb[dc] = 0
 alter @igibc[dc] = 0
 alter @vgcm[dc] = 0
-tran 5n 160u uic
+tran 5n 222u uic
 let cm = (v(outp) + v(outn)) / 2
 let t = time
-meas tran cm_before find cm at=60.7u
+meas tran cm_before find cm at=121.9u
 let deviation = abs(cm - cm_before)
-meas tran cm_kick_v max deviation from=60.8u to=90u
-let marks = (t gt 60.8u) * (deviation gt 2m) * t
-let settle = vecmax(marks) - 60.8u
+meas tran cm_kick_v max deviation from=122u to=151.2u
+let marks = (t gt 122u) * (deviation gt 2m) * t
+let settle = vecmax(marks) - 122u
 let cm_settle_us = (settle + abs(settle)) / 2 * 1e6
 print cm_kick_v cm_settle_us
 .endc

@@ -35,6 +35,18 @@ XNI2  ps     blank  ns     vss    sg13_hv_nmos w=1u    l=0.45u ng=1  m=1  as=0.3
 XNI5  ns     pa     ns2    vss    sg13_hv_nmos w=1u    l=0.45u ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNI6  ns2    pc     vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* ---- stack node loads --------------------------------------------------------
+
+* A stack node cut off on both sides takes the channel charge of the device
+* that turns off, and the 1u gates left it at -0.7 V at a lone chop edge. 37 fF
+* on each holds that kick to about 0.1 V.
+XCS1  na     vss    cap_cmim   w=5u    l=5u
+XCS2  na2    vss    cap_cmim   w=5u    l=5u
+XCS3  nc     vss    cap_cmim   w=5u    l=5u
+XCS4  nc2    vss    cap_cmim   w=5u    l=5u
+XCS5  ns     vss    cap_cmim   w=5u    l=5u
+XCS6  ns2    vss    cap_cmim   w=5u    l=5u
+
 * ---- switches --------------------------------------------------------------
 
 * pMOS only: the signal sits 1.0 to 1.2 V below vdda, where an nMOS would

@@ -11,10 +11,10 @@ Xota vdda vss ib pd pdb vgp vgn outp outn cmfb ota
 * ---- integrating capacitors -------------------------------------------------
 * Top plates face the virtual grounds, so the bottom plate's substrate load
 * sits on the low-impedance OTA outputs.
-XC1  vgp    outn   cap_cmim   w=336.7u l=336.7u $ 170 pF, 131 pC is 0.86 V at ff_hot and bcs
-XC2  vgn    outp   cap_cmim   w=336.7u l=336.7u $ 170 pF
-XCW1 outp   vss    cparasitic c=1.7p            $ C_int bottom plate
-XCW2 outn   vss    cparasitic c=1.7p            $ C_int bottom plate
+XC1  vgp    outn   cap_cmim   w=408.2u l=408.2u $ 250 pF, 174 pC is 0.77 V at ff_hot and bcs
+XC2  vgn    outp   cap_cmim   w=408.2u l=408.2u $ 250 pF
+XCW1 outp   vss    cparasitic c=2.5p            $ C_int bottom plate
+XCW2 outn   vss    cparasitic c=2.5p            $ C_int bottom plate
 XCW3 vgp    vss    cparasitic c=50f
 XCW4 vgn    vss    cparasitic c=50f
 

@@ -95,6 +95,21 @@ schematic runs.
    mode settled 10 mV from vdda / 2 instead of 7 mV at tt. The phases are
    ordered so that the nMOS of p1 and the pMOS of p2 open first.
 
+2.6 Swing over its limit at ff_hot
+   The first loop run at ff_hot with heating wires (commit 8451aef) swung
+   int_p from 0.67 to 2.09 V and int_n from 1.52 to 2.94 V around 1.8 V,
+   1.14 V per side against the project limit of 0.9 V. With the strobe at
+   tick 1347 the residual baseline integrates with one sign for 611
+   unblanked ticks up to the reference's falling edge, not the 565 that
+   C_int of 170 pF was sized for. C_int is now 250 pF a side, 225 pF at
+   bcs, for about 0.77 V. The integrator's common-mode loop then crosses at
+   28 kHz instead of about 41 kHz: the kick of the stability bench still
+   settles, but the bench's kick came while the start-up after reset was
+   still 3.5 mV from its end and never read as settled, so the kick now
+   comes at 122 us. The offset_pump deck likewise moved its window two
+   periods later, since at ss_cold the gm's common mode had not settled one
+   period after reset (18.7 mdeg/mV read at the old window, 5.1 at the new).
+
 3 Sinks, bias and comparator
 ============================
 
@@ -222,6 +237,17 @@ schematic runs.
    boosters take hold and its outputs rise from 0.17 to 1.7 V in about
    50 ns. With reltol 1e-4 the same decks run through, so the loop decks
    keep it.
+
+4.13 Chopper stack nodes at -0.7 V
+   At the reference edges chop moves without blank, and the chopping gate
+   that turns off left the stack nodes of the short's NAND gate (ns, ns2)
+   cut off on both sides: its channel charge pulled them to -0.68 V, and at
+   the blank edges the NAND gates of the chopping switches reached -0.26 V.
+   Of three loop runs of commit 8451aef, two stopped with "timestep too
+   small" at the 47-degree reference edge (46 degrees at tt after 20
+   periods, 45 degrees at ff_hot after 8) and one at a blank edge (45
+   degrees at tt after 17). Each stack node now carries 37 fF of MIM
+   capacitance, and a 47 us window at tt keeps them above -0.11 V.
 
 5 Controller
 ============
