@@ -1,6 +1,6 @@
-stability: OTA and gm CMFB loop gains, SC CMFB kick
+stability: OTA, gm CMFB and gm booster loop gains, SC CMFB kick
 * ============================================================================
-* stability.spice    OTA and gm CMFB loop margins, CM kick
+* stability.spice    OTA, gm CMFB and booster loop margins, CM kick
 * ============================================================================
 
 * ---- supplies and controls --------------------------------------------------
@@ -148,6 +148,67 @@ CgKn  g_tk  g_kn  1
 XgLL  g_vdda  g_chop  g_chopb  g_blank  g_blankb  g_lp  g_ln  vgload
 XgLK  g_vdda  g_chop  g_chopb  g_blank1  g_blankb1  g_kp  g_kn  vgload
 
+* ---- gm booster loops, opened at the booster output ------------------------
+
+* Each folding cascode is regulated by a booster (XMG1 and XMG3, level shift
+* XMH1 onto XMC1, and XMG2, XMG4, XMH2 onto XMC2). Its loop is opened at the
+* booster output with two more replicas, which take the test voltage on bp
+* (or bn) through 1 F and keep their own operating point. In XbC the
+* booster's gate, the pair drain xp (or xn), is held by 1 F, so XbC draws
+* only the admittance of the booster output node, and XbB draws that plus
+* the current that the loop returns. Then
+*   T = (iB - iC) / iC
+* Both replicas carry the macro's load on their outputs: 30 fF of wire and
+* the chopper, either chopping into the integrator's virtual grounds or
+* blanked, open with its short across the outputs. The caps of the side not
+* under test are set to 1e-18 F.
+
+.param boosters = 1
+.if (boosters == 1)
+
+Vbdd     b_vdda  0  {vdd}
+Vbpd     b_pd    0  0
+Ibib     b_vdda  b_ibb  10u
+Ibic     b_vdda  b_ibc  10u
+Vbcm     b_cm    0  {vdd - 0.15}
+Rbbp     b_cm    b_binp  250
+Rbbn     b_cm    b_binn  250
+Rbcp     b_cm    b_cinp  250
+Rbcn     b_cm    b_cinn  250
+
+XbB  b_vdda  0  b_ibb  b_pd  b_binp  b_binn  b_bp  b_bn  gm
+XbC  b_vdda  0  b_ibc  b_pd  b_cinp  b_cinn  b_cp  b_cn  gm
+
+Vbchop    b_chop_s    0  {vdd}
+Vbchopb   b_chopb_s   0  0
+Vbblank   b_blank_s   0  0
+Vbblankb  b_blankb_s  0  {vdd}
+Rbc1  b_chop_s    b_chop    1k
+Rbc2  b_chopb_s   b_chopb   1k
+Rbc3  b_blank_s   b_blank   1k
+Rbc4  b_blankb_s  b_blankb  1k
+
+XbLB  b_vdda  b_chop  b_chopb  b_blank  b_blankb  b_bp  b_bn  vgload
+XbLC  b_vdda  b_chop  b_chopb  b_blank  b_blankb  b_cp  b_cn  vgload
+XCbBp  b_bp  0  cparasitic c=30f
+XCbBn  b_bn  0  cparasitic c=30f
+XCbCp  b_cp  0  cparasitic c=30f
+XCbCn  b_cn  0  cparasitic c=30f
+
+Vbt   b_t  0  dc  0  ac  1
+VbmB  b_t  b_tb  0
+VbmC  b_t  b_tc  0
+CbBp  b_tb  xbb.bp  1
+CbCp  b_tc  xbc.bp  1
+CbHp  xbc.xp  0  1
+CbBn  b_tb  xbb.bn  1e-18
+CbCn  b_tc  xbc.bn  1e-18
+CbHn  xbc.xn  0  1e-18
+
+.nodeset v(b_bp)={vdd-1.15} v(b_bn)={vdd-1.15} v(b_cp)={vdd-1.15} v(b_cn)={vdd-1.15}
++        v(xbb.sg)=1 v(xbc.sg)=1
+.endif
+
 .nodeset v(g_ap)={vdd-1.15} v(g_an)={vdd-1.15} v(g_bp)={vdd-1.15} v(g_bn)={vdd-1.15}
 +        v(g_cp)={vdd-1.15} v(g_cn)={vdd-1.15} v(g_lp)={vdd-1.15} v(g_ln)={vdd-1.15}
 +        v(g_kp)={vdd-1.15} v(g_kn)={vdd-1.15} v(xga.sg)=1 v(xgb.sg)=1 v(xgc.sg)=1
@@ -184,6 +245,81 @@ let cmfb_pm_blank_deg  = 180 + ph_cross_blank
 let cmfb_ugf_khz       = cmfb_ugf / 1e3
 let cmfb_blank_ugf_mhz = blank_ugf / 1e6
 print cmfb_ugf_khz cmfb_pm_deg cmfb_blank_ugf_mhz cmfb_pm_blank_deg
+
+* ---- booster loop gains ----------------------------------------------------
+* Each margin is printed once a side under one name, so that both sides are
+* judged. Every measure has its own name, since a failed one keeps its old
+* value.
+save i(vbmb) i(vbmc)
+ac dec 40 100 1G
+let tb = (i(VbmB) - i(VbmC)) / i(VbmC)
+let tb_mag = mag(tb)
+let tb_ph = 180 / pi * cph(tb)
+meas ac bp_int_gain  find tb_mag at=1k
+meas ac bp_int_ugf   when tb_mag=1 fall=1
+meas ac bp_int_ph    find tb_ph when tb_mag=1 fall=1
+let booster_gain_1k_db  = db(bp_int_gain)
+let booster_ugf_int_mhz = bp_int_ugf / 1e6
+let booster_pm_int_deg  = 180 + bp_int_ph
+echo "booster XMG1 on XMC1, integrating"
+print booster_gain_1k_db booster_ugf_int_mhz booster_pm_int_deg
+
+alter cbbp capacitance = 1e-18
+alter cbcp capacitance = 1e-18
+alter cbhp capacitance = 1e-18
+alter cbbn capacitance = 1
+alter cbcn capacitance = 1
+alter cbhn capacitance = 1
+ac dec 40 100 1G
+let tb = (i(VbmB) - i(VbmC)) / i(VbmC)
+let tb_mag = mag(tb)
+let tb_ph = 180 / pi * cph(tb)
+meas ac bn_int_gain  find tb_mag at=1k
+meas ac bn_int_ugf   when tb_mag=1 fall=1
+meas ac bn_int_ph    find tb_ph when tb_mag=1 fall=1
+let booster_gain_1k_db  = db(bn_int_gain)
+let booster_ugf_int_mhz = bn_int_ugf / 1e6
+let booster_pm_int_deg  = 180 + bn_int_ph
+echo "booster XMG2 on XMC2, integrating"
+print booster_gain_1k_db booster_ugf_int_mhz booster_pm_int_deg
+
+alter vbblank dc = $supply_volts
+alter vbblankb dc = 0
+ac dec 40 100 1G
+let tb = (i(VbmB) - i(VbmC)) / i(VbmC)
+let tb_mag = mag(tb)
+let tb_ph = 180 / pi * cph(tb)
+meas ac bn_blank_ugf when tb_mag=1 fall=1
+meas ac bn_blank_ph  find tb_ph when tb_mag=1 fall=1
+let booster_ugf_blank_mhz = bn_blank_ugf / 1e6
+let booster_pm_blank_deg  = 180 + bn_blank_ph
+echo "booster XMG2 on XMC2, blanked"
+print booster_ugf_blank_mhz booster_pm_blank_deg
+
+alter cbbn capacitance = 1e-18
+alter cbcn capacitance = 1e-18
+alter cbhn capacitance = 1e-18
+alter cbbp capacitance = 1
+alter cbcp capacitance = 1
+alter cbhp capacitance = 1
+ac dec 40 100 1G
+let tb = (i(VbmB) - i(VbmC)) / i(VbmC)
+let tb_mag = mag(tb)
+let tb_ph = 180 / pi * cph(tb)
+meas ac bp_blank_ugf when tb_mag=1 fall=1
+meas ac bp_blank_ph  find tb_ph when tb_mag=1 fall=1
+let booster_ugf_blank_mhz = bp_blank_ugf / 1e6
+let booster_pm_blank_deg  = 180 + bp_blank_ph
+echo "booster XMG1 on XMC1, blanked"
+print booster_ugf_blank_mhz booster_pm_blank_deg
+
+* The booster replicas leave the circuit here, so the rest of the deck runs
+* as it did without them. Left in, even unpowered, they moved the integrator
+* replica's operating point and slowed the transient. reset also clears the
+* save list.
+alterparam boosters = 0
+reset
+save i(vgmb) i(vgmc) i(vgml) i(vgmk) v(g_vdda) v(vdda) v(outp) v(outn) v(rgp) v(rgn) v(rgpin) v(rgnin) v(rctl) v(rctlin) v(routp) v(routn) v(xotar.foldp) v(xotar.sinkp)
 alter @vdd[dc] = $supply_volts
 alter @iib[dc] = 10u
 alter @iibr[dc] = 10u
