@@ -7,11 +7,12 @@ heiss-phase design review of the plan
 
 The plan was reviewed before any circuit was designed, by reviewers who had
 only the requirements, the plan, the locked limits and the tool notes. A
-second reading of the plan and the specification added DR-15 to DR-18, and
-a reading of the first circuit's netlists and benches added DR-19 to DR-22. The
-table below keeps each finding with its failing case, its severity, the fix
-and the test or run that covers it. "Pending" names the part of the project
-that will carry the test and stands in signoff/pending until then.
+second reading of the plan and the specification added DR-15 to DR-18, a
+reading of the first circuit's netlists and benches added DR-19 to DR-22, and
+its failure notes added DR-23. The table below keeps each finding with its
+failing case, its severity, the fix and the test or run that covers it.
+"Pending" names the part of the project that will carry the test and stands
+in signoff/pending until then.
 
 .. list-table::
    :header-rows: 1
@@ -212,6 +213,18 @@ that will carry the test and stands in signoff/pending until then.
        under the project limit of 0.9 V.
      - integrator_swing rows at every corner, pending with the loop;
        integrator_tran reads 0.75 V at ff_hot.
+   * - DR-23
+     - The gm's regulated-cascode boosters are feedback amplifiers. Their
+       loop oscillated in transient until 0.25 pF was placed on each
+       booster output, and no bench showed its margin at any corner.
+     - Serious
+     - No change to the circuit. The stability bench opens each booster at
+       its output with two gm replicas, with the integrating and with the
+       blanked load.
+     - booster_phase_margin_int and booster_phase_margin_blank rows
+       (benches/stability.spice), at least 45 degrees on each side: 82.6,
+       83.2 and 82.0 degrees integrating, 81.9, 82.6 and 81.2 degrees
+       blanked at tt, ss_cold and ff_hot (signoff sim at commit c236802).
 
 2 Cases checked and not adopted
 ===============================

@@ -202,3 +202,80 @@ and an empty HOME, took 22.5 minutes on this machine while the three loop
 runs of section 3 ran beside it; its spec check took 1,337 s and ended
 SIGNOFF OPEN. The 13 loop runs stop at their 5-minute limit; the wake-up
 and supply runs, about 16 minutes each there, set the length.
+
+6 Trim search
+=============
+
+``signoff sim signoff/heiss_phase.toml trim --corner tt`` at commit a52b850
+searched the sink codes on the schematic of the sinks and the bias block, in
+about 9 minutes of CPU. It swept all 64 codes of D1, D2 and A over 128
+operating points, ran four drive periods of transient for the wires' mean
+rise, swept B and C together over 256 operating points with the wires held
+at that rise, and checked the chosen set with its own transient. The table lists what the check printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Codes D1, D2, A, B, C
+     - 27, 27, 27, 30, 30
+   * - D1 current
+     - 2.4977 mA (2.5485 mA at code 32)
+   * - A current
+     - 0.49982 mA (0.50999 mA at code 32)
+   * - D2 against D1
+     - -4e-9 % (no mismatch at tt)
+   * - Mean wire rise, each wire
+     - 6.414 C
+   * - Sense step at s1, at s2
+     - +0.0053 mV, -0.0053 mV
+   * - Demodulated baseline at the gm input
+     - +0.0053 mV
+
+One code of B or C moves the demodulated baseline by about 0.11 mV.
+
+7 Booster loops
+===============
+
+The stability bench at commit c236802 printed the loop gain of both gm
+boosters at each corner below, schematic, one ngspice thread. Both sides
+read the same to every printed digit at every corner. Each run took about
+8 minutes of CPU, as before the booster loops were added. At tt every
+figure that the bench printed before is unchanged to every digit against a
+run of the deck of commit 8451aef, and at ss_cold and ff_hot those figures
+agree with the CI run of 6a23cdd to the digits that the README gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain at 1 kHz
+     - Crossover, integrating
+     - Margin, integrating
+     - Crossover, blanked
+     - Margin, blanked
+   * - tt
+     - 51.9 dB
+     - 1.075 MHz
+     - 82.6 deg
+     - 1.049 MHz
+     - 81.9 deg
+   * - ss_cold
+     - 52.8 dB
+     - 1.093 MHz
+     - 83.2 deg
+     - 1.066 MHz
+     - 82.6 deg
+   * - ff_hot
+     - 50.2 dB
+     - 0.999 MHz
+     - 82.0 deg
+     - 0.975 MHz
+     - 81.2 deg
+
+The loop has a dominant pole near 2.5 kHz and crosses 0 dB once. At tt with the integrating load its phase reaches -180 degrees near
+20 MHz, where the gain is about -20 dB. A scratch copy of the gm outside the
+project, with XMH1's gate cut from bp and driven through 1 F and 1e9 H, read
+1.080 MHz and 82.6 degrees at tt against the bench's 1.075 MHz and 82.57
+degrees.

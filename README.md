@@ -63,6 +63,8 @@ are listed in signoff/pending with their reasons.
 | sense_rout (project) | >= 10 Mohm | 47.3 | 47.6 | 43.4 | sink_rout, schematic |
 | ota_offset_pump (project) | <= 8 mdeg/mV | 4.21 | 4.67 | 4.08 | offset_pump, schematic |
 | cosim_latency (project) | 0 | 0 | | | latency, controller and bridges only |
+| booster_phase_margin_int (project) | >= 45 deg | 82.6 deg | 83.2 deg | 82.0 deg | stability, schematic (signoff sim at commit c236802, both sides) |
+| booster_phase_margin_blank (project) | >= 45 deg | 81.9 deg | 82.6 deg | 81.2 deg | stability, schematic (signoff sim at commit c236802, both sides) |
 | integrator_swing_p, _n (project) | <= 0.9 V | pending | pending | pending | loop, schematic |
 
 The wake-up decks and the supply deck run the whole macro to their end at
@@ -77,6 +79,11 @@ left the wires without a thermal signal, so the loop stayed on the
 47-degree reference (doc/loop_tt_46.png). It is mended in commit 33b4aec, whose CI run repeated the wake-up
 and supply figures with heating wires (above); the loop runs and the
 accuracy check must be repeated.
+
+The sink trim codes in benches/trim.spice were searched at tt on the
+schematic by the trim bench (commit a52b850): D1, D2 and A at code 27, B and
+C at 30, which leave 0.0053 mV of demodulated baseline at the gm input. The
+whole-macro figures above were made before, with every sink at code 32.
 
 ## 3 Sign-off
 
@@ -107,6 +114,10 @@ doc/loop_tt.png from the run's trace (it needs matplotlib). `make accuracy`
 runs the first three decisions twice, with the loop decks' settings and with
 trtol 1 and a 10 ns maximum step, and prints the difference.
 
+`signoff sim signoff/heiss_phase.toml trim --corner tt` searches the sink
+codes again and rewrites benches/trim.spice, in about 9 minutes of CPU. No
+row names the trim bench, so CI does not run it.
+
 `.ci/run` installs the Python packages and runs `make test`.
 
 ## 5 Layout of the repository
@@ -114,7 +125,7 @@ trtol 1 and a 10 ns maximum step, and prints the difference.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level heiss_phase.spice |
-| benches/ | ngspice decks, the bench wire model, the trim codes |
+| benches/ | ngspice decks, the bench wire model, the trim search and its codes |
 | rtl/, tb/ | the controller, its self-checking bench and its co-simulation wrapper |
 | model/ | the Python loop model (wire response and reference delays so far) |
 | signoff/ | the configuration, the locked limits and the pending list |
