@@ -27,7 +27,7 @@ BLOCKS = {
 
 def test_design_values_of_the_macro():
     params, codes = bench.design_values()
-    assert params == {"rp_w": "6u", "rp_l": "95u", "cint_w": "336.7u", "cint_l": "336.7u"}
+    assert params == {"rp_w": "6u", "rp_l": "95u", "cint_w": "408.2u", "cint_l": "408.2u"}
     assert set(codes) == {"d1", "d2", "a", "b", "c"}
 
 
