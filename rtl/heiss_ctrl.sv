@@ -31,16 +31,22 @@ module heiss_ctrl #(
     output logic                  overrange
 );
 
-    localparam int LAST_TICK = PERIOD_TICKS - 1;
+    localparam int LAST_TICK  = PERIOD_TICKS - 1;
     localparam int HALF_TICKS = PERIOD_TICKS / 2;
+    localparam int LAST_FALL  = HALF_TICKS - 1;
+    localparam int OSR_MIN    = 5;
+    localparam int OSR_MAX    = 14;
 
-    typedef enum logic [1:0] {OFF, RUN, DONE} state_t;
+    typedef enum logic [2:0] {OFF, WAKE, RESET, RUN, DONE} state_t;
 
     state_t                state;
     logic [10:0]           tick;
     logic [5:0]            slot_tick;
     logic [3:0]            half_slot;
     logic [COUNT_BITS:0]   period;
+    logic [3:0]            osr_held;
+    logic [10:0]           fall43_held;
+    logic [10:0]           fall47_held;
     logic                  use47;
     logic                  polarity;
     logic                  polarity43;
@@ -49,35 +55,49 @@ module heiss_ctrl #(
     logic                  dout_sync;
 
     // ------------------------------------------------------------------------
-    // Conversion length
+    // Run-time settings, taken at start
     // ------------------------------------------------------------------------
 
-    logic [COUNT_BITS:0] periods_wanted;
-    logic [3:0]          osr_clamped;
+    // The OSR is held to 2^5 .. 2^14 periods. A delay past the half period
+    // is held at its last tick, so that both references stay square waves
+    // that are +1 around the period boundary.
+    logic [3:0]  osr_limited;
+    logic [10:0] fall43_limited;
+    logic [10:0] fall47_limited;
 
     always_comb begin
-        osr_clamped = osr_log2;
-        if (osr_log2 < 4'd5)
-            osr_clamped = 4'd5;
-        else if (osr_log2 > 4'd14)
-            osr_clamped = 4'd14;
-        periods_wanted = (COUNT_BITS+1)'(1) << osr_clamped;
+        osr_limited = osr_log2;
+        if (osr_log2 < 4'(OSR_MIN))
+            osr_limited = 4'(OSR_MIN);
+        else if (osr_log2 > 4'(OSR_MAX))
+            osr_limited = 4'(OSR_MAX);
+        fall43_limited = fall43 > 11'(LAST_FALL) ? 11'(LAST_FALL) : fall43;
+        fall47_limited = fall47 > 11'(LAST_FALL) ? 11'(LAST_FALL) : fall47;
     end
 
-    // Periods 0 and 1 are reset; 2 .. N+1 are counted.
-    logic counting;
-    logic deciding;
-    logic end_of_period;
-    logic last_period;
+    // ------------------------------------------------------------------------
+    // Conversion length and count
+    // ------------------------------------------------------------------------
 
-    assign counting      = period >= 2;
-    assign deciding      = counting;
-    assign end_of_period = tick == LAST_TICK[10:0];
-    assign last_period   = period == periods_wanted + 1;
-
+    // Periods 0 and 1 are wake and reset; 2 .. N + 1 are counted. The first
+    // counted period always takes the 43-degree reference, so the count
+    // runs from 0 to N - 1, and both ends mean that every decision was the
+    // same.
+    logic [COUNT_BITS:0] periods_wanted;
     logic [COUNT_BITS:0] final_count;
+    logic                starting;
+    logic                active;
+    logic                end_of_period;
+    logic                counting;
+    logic                last_period;
 
-    assign final_count = {1'b0, n47} + (COUNT_BITS+1)'(use47);
+    assign periods_wanted = (COUNT_BITS+1)'(1) << osr_held;
+    assign final_count    = {1'b0, n47} + (COUNT_BITS+1)'(use47);
+    assign starting       = (state == OFF || state == DONE) && start;
+    assign active         = state == WAKE || state == RESET || state == RUN;
+    assign end_of_period  = tick == 11'(LAST_TICK);
+    assign counting       = period >= 2;
+    assign last_period    = period == periods_wanted + 1'b1;
 
     // ------------------------------------------------------------------------
     // Decision synchroniser
@@ -99,79 +119,81 @@ module heiss_ctrl #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state      <= OFF;
-            tick       <= '0;
-            slot_tick  <= '0;
-            half_slot  <= '0;
-            period     <= '0;
-            use47      <= 1'b0;
-            polarity   <= 1'b1;
-            polarity43 <= 1'b0;
-            polarity47 <= 1'b1;
-            n47        <= '0;
-            overrange  <= 1'b0;
-        end else begin
-            case (state)
-                OFF, DONE: begin
-                    if (start) begin
-                        state      <= RUN;
-                        tick       <= '0;
-                        slot_tick  <= '0;
-                        half_slot  <= '0;
-                        period     <= '0;
-                        use47      <= 1'b0;
-                        polarity   <= 1'b1;
-                        polarity43 <= 1'b0;
-                        polarity47 <= 1'b1;
-                        n47        <= '0;
-                        overrange  <= 1'b0;
+            state       <= OFF;
+            tick        <= '0;
+            slot_tick   <= '0;
+            half_slot   <= '0;
+            period      <= '0;
+            osr_held    <= 4'(OSR_MIN);
+            fall43_held <= '0;
+            fall47_held <= '0;
+            use47       <= 1'b0;
+            polarity    <= 1'b1;
+            polarity43  <= 1'b0;
+            polarity47  <= 1'b1;
+            n47         <= '0;
+            overrange   <= 1'b0;
+        end else if (starting) begin
+            state       <= WAKE;
+            tick        <= '0;
+            slot_tick   <= '0;
+            half_slot   <= '0;
+            period      <= '0;
+            osr_held    <= osr_limited;
+            fall43_held <= fall43_limited;
+            fall47_held <= fall47_limited;
+            use47       <= 1'b0;
+            polarity    <= 1'b1;
+            polarity43  <= 1'b0;
+            polarity47  <= 1'b1;
+            n47         <= '0;
+            overrange   <= 1'b0;
+        end else if (active) begin
+            tick      <= end_of_period ? '0 : tick + 11'd1;
+            slot_tick <= (slot_tick == 6'(SLOT_TICKS - 1)) ? '0 : slot_tick + 6'd1;
+            if (slot_tick == 6'(SLOT_TICKS - 1))
+                half_slot <= (half_slot == 4'(HALF_SLOTS - 1)) ? '0 : half_slot + 4'd1;
+
+            // state steps
+            if (state == WAKE && end_of_period)
+                state <= RESET;
+            if (state == RESET && tick == 11'(STROBE_TICK - 1))
+                state <= RUN;
+
+            if (end_of_period) begin
+                period <= period + 1'b1;
+
+                if (counting && use47)
+                    n47 <= n47 + 1'b1;
+
+                // The next reference comes from the decision taken at the
+                // strobe; its own polarity bit flips on every use.
+                if (counting) begin
+                    use47 <= dout_sync;
+                    if (dout_sync) begin
+                        polarity   <= polarity47;
+                        polarity47 <= ~polarity47;
+                    end else begin
+                        polarity   <= polarity43;
+                        polarity43 <= ~polarity43;
                     end
+                end else begin
+                    polarity   <= polarity43;
+                    polarity43 <= ~polarity43;
                 end
 
-                RUN: begin
-                    tick      <= end_of_period ? '0 : tick + 11'd1;
-                    slot_tick <= (slot_tick == SLOT_TICKS[5:0] - 6'd1) ? '0 : slot_tick + 6'd1;
-                    if (slot_tick == SLOT_TICKS[5:0] - 6'd1)
-                        half_slot <= (half_slot == HALF_SLOTS[3:0] - 4'd1) ? '0 : half_slot + 4'd1;
-
-                    if (end_of_period) begin
-                        period <= period + 1'b1;
-
-                        if (counting && use47)
-                            n47 <= n47 + 1'b1;
-
-                        // The next reference comes from the decision taken at
-                        // the strobe; its own polarity bit flips on every use.
-                        if (deciding) begin
-                            use47 <= dout_sync;
-                            if (dout_sync) begin
-                                polarity   <= polarity47;
-                                polarity47 <= ~polarity47;
-                            end else begin
-                                polarity   <= polarity43;
-                                polarity43 <= ~polarity43;
-                            end
-                        end else begin
-                            polarity   <= polarity43;
-                            polarity43 <= ~polarity43;
-                        end
-
-                        // The first counted period always takes the 43-degree
-                        // reference, so a loop stuck high counts N - 1.
-                        if (last_period) begin
-                            state     <= DONE;
-                            overrange <= final_count == '0 || final_count == periods_wanted - 1'b1;
-                        end
-                    end
+                if (last_period) begin
+                    state     <= DONE;
+                    overrange <= final_count == '0 || final_count == periods_wanted - 1'b1;
                 end
-
-                default: state <= OFF;
-            endcase
+            end
+        end else if (state != DONE) begin
+            state <= OFF;
         end
     end
 
     // ------------------------------------------------------------------------
-    // Timing outputs
+    // Timing outputs and status
     // ------------------------------------------------------------------------
 
     // Registered so that every output edge leaves on the same clock. blank
@@ -183,14 +205,19 @@ module heiss_ctrl #(
     // next blank, so it costs a single switching instant. The unblanked ticks
     // from the strobe to the period's end then hold almost one slot of each
     // sense sign, which keeps every window between two decisions paired.
+    //
+    // Status seen by a reader: busy rises on the clock that takes start, and
+    // done falls on it while n47 and overrange clear. During the conversion
+    // n47 counts the 47-degree periods so far and overrange stays low. On the
+    // clock after the last period busy falls and done rises, with n47 and
+    // overrange already final, and all four hold until the next start. start
+    // is ignored while busy.
     logic [10:0] fall;
     logic        ref_level;
     logic        sense_level;
-    logic        running;
 
-    assign running     = state == RUN;
-    assign fall        = use47 ? fall47 : fall43;
-    assign ref_level   = tick < fall || tick >= fall + HALF_TICKS[10:0];
+    assign fall        = use47 ? fall47_held : fall43_held;
+    assign ref_level   = tick < fall || tick >= fall + 11'(HALF_TICKS);
     assign sense_level = half_slot[0] ? ~polarity : polarity;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -205,16 +232,16 @@ module heiss_ctrl #(
             busy    <= 1'b0;
             done    <= 1'b0;
         end else begin
-            pd      <= !running;
-            drive   <= running && tick < HALF_TICKS[10:0];
-            sense   <= running && sense_level;
-            chop    <= running && (sense_level ~^ ref_level);
-            blank   <= running && slot_tick < 6'd2;
-            strobe  <= running && deciding && tick >= STROBE_TICK[10:0] &&
-                       tick < STROBE_TICK[10:0] + STROBE_TICKS[10:0];
-            int_rst <= running && (period == 0 || (period == 1 && tick < STROBE_TICK[10:0]));
-            busy    <= running;
-            done    <= state == DONE;
+            pd      <= !active;
+            drive   <= active && tick < 11'(HALF_TICKS);
+            sense   <= active && sense_level;
+            chop    <= active && (sense_level ~^ ref_level);
+            blank   <= active && slot_tick < 6'd2;
+            strobe  <= state == RUN && counting && tick >= 11'(STROBE_TICK) &&
+                       tick < 11'(STROBE_TICK + STROBE_TICKS);
+            int_rst <= state == WAKE || state == RESET;
+            busy    <= active || starting;
+            done    <= state == DONE && !start;
         end
     end
 
