@@ -51,6 +51,7 @@ module heiss_ctrl #(
     logic                  polarity;
     logic                  polarity43;
     logic                  polarity47;
+    logic                  start_before;
     logic                  dout_meta;
     logic                  dout_sync;
 
@@ -58,7 +59,7 @@ module heiss_ctrl #(
     // Run-time settings, taken at start
     // ------------------------------------------------------------------------
 
-    // The OSR is held to 2^5 .. 2^14 periods. A delay past the half period
+    // The OSR is held to 2^5 to 2^14 periods. A delay past the half period
     // is held at its last tick, so that both references stay square waves
     // that are +1 around the period boundary.
     logic [3:0]  osr_limited;
@@ -79,10 +80,10 @@ module heiss_ctrl #(
     // Conversion length and count
     // ------------------------------------------------------------------------
 
-    // Periods 0 and 1 are wake and reset; 2 .. N + 1 are counted. The first
-    // counted period always takes the 43-degree reference, so the count
-    // runs from 0 to N - 1, and both ends mean that every decision was the
-    // same.
+    // Periods 0 and 1 are wake and reset, and periods 2 to N + 1 are
+    // counted. The first counted period always takes the 43-degree
+    // reference, so the count runs from 0 to N - 1, and either end means
+    // that every decision was the same.
     logic [COUNT_BITS:0] periods_wanted;
     logic [COUNT_BITS:0] final_count;
     logic                starting;
@@ -93,23 +94,27 @@ module heiss_ctrl #(
 
     assign periods_wanted = (COUNT_BITS+1)'(1) << osr_held;
     assign final_count    = {1'b0, n47} + (COUNT_BITS+1)'(use47);
-    assign starting       = (state == OFF || state == DONE) && start;
+    assign starting       = (state == OFF || state == DONE) && start && !start_before;
     assign active         = state == WAKE || state == RESET || state == RUN;
     assign end_of_period  = tick == 11'(LAST_TICK);
     assign counting       = period >= 2;
     assign last_period    = period == periods_wanted + 1'b1;
 
     // ------------------------------------------------------------------------
-    // Decision synchroniser
+    // Start edge and decision synchroniser
     // ------------------------------------------------------------------------
 
+    // A conversion starts on a rising edge of start, so that a start held
+    // high cannot begin a second one and clear the count that done reports.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            dout_meta <= 1'b0;
-            dout_sync <= 1'b0;
+            start_before <= 1'b0;
+            dout_meta    <= 1'b0;
+            dout_sync    <= 1'b0;
         end else begin
-            dout_meta <= dout;
-            dout_sync <= dout_meta;
+            start_before <= start;
+            dout_meta    <= dout;
+            dout_sync    <= dout_meta;
         end
     end
 
@@ -210,8 +215,8 @@ module heiss_ctrl #(
     // done falls on it while n47 and overrange clear. During the conversion
     // n47 counts the 47-degree periods so far and overrange stays low. On the
     // clock after the last period busy falls and done rises, with n47 and
-    // overrange already final, and all four hold until the next start. start
-    // is ignored while busy.
+    // overrange already final, and all four hold until the next rising edge
+    // of start. A start edge while busy is ignored.
     logic [10:0] fall;
     logic        ref_level;
     logic        sense_level;
@@ -241,7 +246,7 @@ module heiss_ctrl #(
                        tick < 11'(STROBE_TICK + STROBE_TICKS);
             int_rst <= state == WAKE || state == RESET;
             busy    <= active || starting;
-            done    <= state == DONE && !start;
+            done    <= state == DONE && !starting;
         end
     end
 
