@@ -9,7 +9,7 @@ PYTHON   ?= python3
 
 COSIM_SOURCES := tb/heiss_cosim.sv rtl/heiss_ctrl.sv
 
-.PHONY: all rtl logic loop accuracy test clean
+.PHONY: all rtl logic logic_long decisions edges loop accuracy test clean
 
 all: rtl
 
@@ -28,11 +28,28 @@ $(BUILD)/rtl/heiss_cosim.vvp: $(COSIM_SOURCES)
 # ----------------------------------------------------------------------------
 
 LOGIC_OUT ?= $(BUILD)/logic
+DECISIONS := tests/cases/loop_decisions_16384.hex
 
 logic:
 	mkdir -p $(LOGIC_OUT)
 	$(IVERILOG) -g2012 -o $(LOGIC_OUT)/heiss_ctrl_tb.vvp tb/heiss_ctrl_tb.sv rtl/heiss_ctrl.sv
-	vvp -n $(LOGIC_OUT)/heiss_ctrl_tb.vvp
+	vvp -n $(LOGIC_OUT)/heiss_ctrl_tb.vvp +decisions=$(DECISIONS)
+
+# The OSR 16384 conversion on the loop model's decisions at the controller's
+# own 1440-tick period, which takes Icarus several minutes. Outside CI; the
+# result is recorded in doc/controller.rst.
+logic_long:
+	mkdir -p $(LOGIC_OUT)
+	$(IVERILOG) -g2012 -o $(LOGIC_OUT)/heiss_ctrl_tb.vvp tb/heiss_ctrl_tb.sv rtl/heiss_ctrl.sv
+	vvp -n $(LOGIC_OUT)/heiss_ctrl_tb.vvp +decisions=$(DECISIONS) +long
+
+# Regenerates the bench's loop-model decisions, and compares the controller's
+# output edges with their record.
+decisions:
+	$(PYTHON) tb/loop_decisions.py
+
+edges:
+	$(PYTHON) tb/output_edges.py
 
 # ----------------------------------------------------------------------------
 # Main run: the loop at the typical corner

@@ -103,6 +103,7 @@ Verilog, the IHP kit under PDK_ROOT, signoff), from the repository root:
 
 ```
 make test      # controller and measurement tests, the pending list, signoff run on every configuration
+make logic     # the controller's self-checking bench in Icarus, about a minute
 make loop      # the loop at tt, 45, 44 and 46 degrees, run to their end
 make accuracy  # the loop decks' simulator settings against a tight run
 ```
@@ -126,5 +127,5 @@ trtol 1 and a 10 ns maximum step, and prints the difference.
 | rtl/, tb/ | the controller, its self-checking bench and its co-simulation wrapper |
 | model/ | the Python loop model and its model bench (doc/model.rst) |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, run record, design failure notes, plot script and plots |
+| doc/ | design review, controller, run record, design failure notes, plot script and plots |
 | tests/ | tests of the model and measurement code, with their inputs in tests/cases/ |
