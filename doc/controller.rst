@@ -158,4 +158,7 @@ the controller of commit be8e6d4, which the long transistor runs use, and
 the test suite fails if an edge moves.
 
 `make logic_long` runs the OSR 16384 conversion on the loop model's
-decisions at the controller's own 1440-tick period, outside CI.
+decisions at the controller's own 1440-tick period, outside CI. At commit
+31a6de7 it read n47 = 8337 against the model's 8337, with no failure and no
+unknown output, in about 8 minutes of one core on a shared machine. `make
+logic` took 36 s at the same commit.
