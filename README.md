@@ -110,6 +110,7 @@ Verilog, the IHP kit under PDK_ROOT, signoff), from the repository root:
 
 ```
 make test      # controller and measurement tests, the pending list, signoff run on every configuration
+make logic     # the controller's self-checking bench in Icarus, about a minute
 make loop      # the loop at tt, 45, 44 and 46 degrees, run to their end
 make accuracy  # the loop decks' simulator settings against a tight run
 make flow      # the controller through the OpenROAD flow, with its figures
@@ -159,5 +160,5 @@ row names the trim bench, so CI does not run it.
 | flow/ | the controller's OpenROAD flow settings, constraints and report reader |
 | model/ | the Python loop model and its model bench (doc/model.rst) |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, run record, design failure notes, plot script and plots |
+| doc/ | design review, controller, run record, design failure notes, plot script and plots |
 | tests/ | tests of the model and measurement code, with their inputs in tests/cases/ |
