@@ -8,7 +8,10 @@ loop: whole macro tracking the bench transducer over 32 drive periods
 .include events.spice
 
 * ngspice cuts trtol to 1 for the XSPICE devices, which doubles the time
-* points of the deck. trtol 20 is checked against a tight run (make accuracy).
+* points of the deck. trtol 20 with a 100 ns maximum step is checked against
+* a tight run (make accuracy). With a 1 us maximum step the integrator
+* drifted by 0.26 mV a period against it, and the start stopped at the gm's
+* turn-on in some step sequences.
 .options xtrtol=20
 
 * Power-down is released 2 us in; periods 2 to 33 after that are counted.
@@ -22,7 +25,7 @@ loop: whole macro tracking the bench transducer over 32 drive periods
 .save v(done) v(over) v(n47_0) v(n47_1) v(n47_2) v(n47_3) v(n47_4) v(n47_5)
 +     v(xdut.int_p) v(xdut.int_n) v(strobe) v(dout)
 
-.tran 1u {t_end + 1u} 0 1u
+.tran 100n {t_end + 1u} 0 100n
 
 * The trace feeds the datasheet's plot of the integrator outputs. Without
 * quit, batch mode runs the .tran a second time for the .meas cards.

@@ -8,7 +8,10 @@ supply: readout current of the running macro, drive and sense excluded
 .include events.spice
 
 * ngspice cuts trtol to 1 for the XSPICE devices, which doubles the time
-* points of the deck. trtol 20 is checked against a tight run (make accuracy).
+* points of the deck. trtol 20 with a 100 ns maximum step is checked against
+* a tight run (make accuracy). With a 1 us maximum step the integrator
+* drifted by 0.26 mV a period against it, and the start stopped at the gm's
+* turn-on in some step sequences.
 .options xtrtol=20
 
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/heiss_cosim.vvp" "+start_ns=2000"] delay=2u
@@ -18,7 +21,7 @@ supply: readout current of the running macro, drive and sense excluded
 .param t_to    = {t_from + 2 * period}
 
 .save i(Vdda) i(Vwire) i(Vcore) v(xdut.drive_h)
-.tran 1u {t_to + 1u} 0 1u
+.tran 100n {t_to + 1u} 0 100n
 
 * Without quit, batch mode runs the .tran a second time for the .meas cards.
 .control

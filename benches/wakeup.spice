@@ -8,14 +8,17 @@ wakeup: power-down release to settled bias, common modes and first decision
 .include events.spice
 
 * ngspice cuts trtol to 1 for the XSPICE devices, which doubles the time
-* points of the deck. trtol 20 is checked against a tight run (make accuracy).
+* points of the deck. trtol 20 with a 100 ns maximum step is checked against
+* a tight run (make accuracy). With a 1 us maximum step the integrator
+* drifted by 0.26 mV a period against it, and the start stopped at the gm's
+* turn-on in some step sequences.
 .options xtrtol=20
 
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/heiss_cosim.vvp" "+start_ns=2000"] delay=2u
 
 .save v(pd) v(strobe) v(xdut.ib_gm) v(xdut.ib_ota) v(xdut.ib_a)
 +     v(xdut.int_p) v(xdut.int_n) v(xdut.vg_p) v(xdut.vg_n)
-.tran 0.2u 420u 0 1u
+.tran 100n 420u 0 100n
 
 .control
 run
