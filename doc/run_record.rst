@@ -110,89 +110,138 @@ and 10 Newton iterations a point (doc/failures.rst 4.6 to 4.8 and the
 harness). Whether a deck stops still depends on its step sequence, so each
 long deck is judged only after it has run to its end.
 
-3 Loop at tt outside CI
-=======================
+3 Loop runs outside CI
+======================
 
-make loop at commit a93fcb6 (cells and the loop deck as in 6a23cdd) started
-the tt corner at 45, 44 and 46 degrees, one ngspice thread each, beside CI
-and the accuracy runs.
+3.1 Commit a93fcb6, wires that did not heat
+-------------------------------------------
 
-The 46-degree run stopped with "timestep too small" (cause unrecorded) at
-2.692 ms, 24.9 drive periods after power-down release, after 234,396 time
-points and 1,854,380 iterations, about 9,400 points a period. ngspice
-reported 9,872 s of transient analysis time, more than the 82 minutes that
-the process ran, so that figure is not taken as CPU time here. The trace
-that the deck writes after its run gives the first 22 decisions:
-0111111111111111111111. The differential integrator state at the strobes
-was -0.57, 0.17, 0.93 mV and so on up to 15.52 mV: it rose by 0.74 to
-0.77 mV every period, with the 43-degree reference in the first counted
-period and the 47-degree one after it. The reference chosen therefore
-hardly moved the integrator, where a count should move it by several mV
-(about 8 mV from the plan's phase slope of 11 uV per degree, Gm 0.29 mS and
-C_int 170 pF), and the loop did not come off the upper reference at 46
-degrees. The differential output swings by about 156 mV within each period,
-the untrimmed baseline. doc/loop_tt_46.png, drawn by doc/plot_loop.py from
-that trace, shows the integrator outputs and the decisions.
+make loop at commit a93fcb6 ran the tt corner at 45, 44 and 46 degrees. The
+45 and 44-degree runs reached their end (320,364 time points each, about
+9,400 a period) and read n47 = 30, 46.75 degrees; the 46-degree run stopped
+with "timestep too small" after 25 periods. In all three the integrator
+state rose by the same 0.77 mV a period under either reference. The cause
+was the bench wire model, whose rise limit read 0 (doc/failures.rst 4.11),
+so the wires carried no thermal signal. The figures of those runs stand
+for nothing but that fault.
 
-The 45 and 44-degree runs ran to their end, the first whole-macro loop
-runs to do so: 320,364 time points and 1,266,060 iterations each, about
-9,400 points a period, and ngspice reported 6,130 s of transient analysis
-time for each. Both read n47 = 30 of 32, a tracked phase of 46.75 degrees,
-so phase_error is 1.75 degrees at 45 and 2.75 degrees at 44, missed. Their
-decisions were 0 and then 1 in every period, and at 45 degrees the state at
-the strobes rose by 0.77 mV a period from -0.6 to 23.2 mV, the same fault
-as at 46 degrees. Both printed a swing of 1.65 V per side, because the
-deck's window reached past the end of the conversion, where the controller
-powers the macro down and the outputs fall to ground; the window now ends
-with the last period (after the CI run of 6a23cdd, not yet run). Within
-that window the 45-degree trace holds 0.27 V on int_p and 0.25 V on int_n
-from vdda / 2.
-The cause was the bench, not the macro. The wire model limited its rise
-with limit(), which reads 0 in an ngspice B-source, so from commit a449253
-on the bench wires kept their resistance at ambient and carried no thermal
-signal: a 340 us run showed the demodulated gm input flat at about 0.75 mV
-through the period. The rise is now clamped with min and max (commit
-33b4aec). A 125 us run of the loop deck at tt at that commit shows the
-wire's rise moving between 1.3 and 12.3 K and the gm input, demodulated by
-sense, swinging between +0.54 and -1.62 mV through the first period. Every whole-macro figure in this record and in the CI runs of
-a93fcb6 and 6a23cdd (wake-up, readout current, the accuracy check and these
-loop runs) was therefore made with wires that do not heat. The CI run of
-33b4aec repeated wake-up and readout current with heating wires: 317.5,
-317.5 and 377.2 us, and 338.3 uA, each deck again to its end (about 720 to
-750 s of transient analysis time and 36,600 to 38,200 points). The loop runs
-and the accuracy check must be repeated.
+3.2 Commit 8451aef, heating wires
+---------------------------------
 
-4 Settings against a tight run
-==============================
-
-make accuracy at commit a93fcb6 (cells and decks as in 6a23cdd) ran the
-first three decisions at tt, 546 us each, once with the loop decks' settings
-(gear, reltol 1e-4, trtol 20, 1 us maximum step) and once with trtol 1 and a
-10 ns maximum step, while CI and three loop runs shared the machine. Both ran
-to their end. One count is the sum of the tight run's two steps of the
-integrator state from one decision to the next, since at 45 degrees each
-period moves the state by about half a count.
+make loop and signoff sim of the loop bench at ss_cold and ff_hot ran
+commit 8451aef (C_int 170 pF, every sink at code 32, 1 us maximum step),
+five runs beside the accuracy runs of section 4 and the block benches of
+the day, ten to twelve processes on eight cores. All five stopped with
+"timestep too small" before their end. The trace that each deck writes
+after its run gives the decisions so far. The estimate below takes the mean
+step of the integrator state from one strobe to the next under each
+reference, s43 and s47, and the share of periods on the 47-degree
+reference that holds the state still, s43 / (s43 - s47). It is an estimate
+from the partial run, not the row's figure.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - CPU
-     - State at strobes 1, 2, 3 (mV, int_p - int_n)
-   * - loop settings
-     - 1,476 s
-     - -0.5758, 0.1696, 0.9305
-   * - tight
-     - 3,005 s
-     - -0.5685, 0.1731, 0.9416
+     - Stopped at
+     - Decisions
+     - s43, s47 (mV)
+     - Estimate
+   * - tt, 45 deg
+     - 1.912 ms, period 17, blank falling edge (tick 962)
+     - 15
+     - +9.36, -9.22
+     - 45.02 deg
+   * - tt, 44 deg
+     - 3.129 ms, period 28, strobe (tick 1347)
+     - 26
+     - +6.19, -14.73
+     - 44.18 deg
+   * - tt, 46 deg
+     - 2.206 ms, period 20, 47-degree reference edge (tick 559)
+     - 18
+     - +13.36, -4.24
+     - 46.04 deg
+   * - ss_cold, 45 deg
+     - 2.488 ms, period 23, period boundary (tick 0)
+     - 21
+     - +10.52, -4.41
+     - 45.82 deg
+   * - ff_hot, 45 deg
+     - 0.910 ms, period 8, 47-degree reference edge (tick 559)
+     - 6
+     - +10.43, -16.27
+     - 44.56 deg
 
-By that definition one count is 1.510 mV and the largest difference 11 uV,
-0.73 % of one count, and the three decisions are the same. The definition
-assumes that the loop is tracking, and section 3 shows that it was not: the
-state rose by the same step under both references. Against the plan's count
-of about 8 mV the same difference is about 0.14 %. Either way it is within
-the 1 % asked for, but the check should be repeated with a count measured
-from the references once the loop tracks.
+With heating wires the loop tracks: at 46 degrees it settles into the
+pattern 1110 and at 44 degrees into 100, and one count moves the state by
+about 18 mV at tt. At tt the estimates lie within 0.2 degrees of the
+transducer with the reference edges at ticks 541 and 559. The loop model
+puts the edges at 544 and 560 and reads 0.5 degrees high with 541 and 559,
+so the model and the transistors disagree by about 0.45 degrees at tt
+(model_agreement, pending). At ss_cold and ff_hot the error follows the
+sign of the residual baseline of the untrimmed sinks (+8 mV and -13 mV in
+the model), 0.8 and -0.4 degrees; its mechanism is not yet found. At
+ff_hot int_p ran from 0.67 to 2.09 V and int_n from 1.52 to 2.94 V around
+1.8 V, 1.14 V per side (doc/failures.rst 2.6). Two of the five stops fell
+on a lone chop edge at the 47-degree reference, where the short's NAND
+stack reached -0.68 V (doc/failures.rst 4.13).
+
+3.3 Later commits
+-----------------
+
+Commit 1cf18b0 and the commits after it changed C_int to 250 pF, loaded the
+chopper's stack nodes, took the sink codes from the trim search, and (commit
+b0e8497) cut the long decks' maximum step to 100 ns. With a 1 us maximum
+step the new circuit stopped at tt 1.1 us after power-down release, at the
+gm's turn-on, in all three runs of make loop; with 100 ns a 40 us window of
+the loop deck ran through. The loop runs of b0e8497 are recorded below.
+
+4 Settings against a tight run
+==============================
+
+make accuracy runs the first three decisions at tt, 546 us, with the loop
+decks' settings and with trtol 1 and a 10 ns maximum step (benches/settle
+and settle_tight, compared by benches/settle_compare.py). One count is the
+sum of the tight run's two steps of the state from one decision to the
+next. At commit 8451aef the two runs, and two more with the deck's other
+settings changed one at a time (build/exp, outside the project), gave the
+states below at the three strobes (int_p - int_n, mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Strobe 1
+     - Strobe 2
+     - Strobe 3
+     - Largest difference
+   * - tight: trtol 1, 10 ns maximum step
+     - 9.886
+     - -0.866
+     - 9.901
+     -
+   * - trtol 20, 1 us maximum step (the decks until b0e8497)
+     - 10.143
+     - -0.349
+     - 10.687
+     - 0.786 mV, 3.65 % of one count (21.52 mV)
+   * - trtol 7, 1 us maximum step
+     - 10.133
+     - -0.381
+     - 10.648
+     - 0.747 mV, 3.5 %
+   * - trtol 20, 100 ns maximum step
+     - 9.885
+     - -0.861
+     - 9.913
+     - 0.012 mV, 0.055 %
+
+Every run made the same three decisions. The 1 us maximum step, not trtol,
+let the state drift by about 0.26 mV a period against the tight run, about
+1.2 % of a count a period. The long decks now run at a 100 ns maximum step,
+within 0.06 % of one count; in a 40 us window at tt that costs about 18 %
+more time points than the 1 us step.
 
 5 CI time
 =========
