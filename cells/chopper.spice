@@ -38,14 +38,15 @@ XNI6  ns2    pc     vss    vss    sg13_hv_nmos w=1u    l=0.45u ng=1  m=1  as=0.3
 * ---- stack node loads --------------------------------------------------------
 
 * A stack node cut off on both sides takes the channel charge of the device
-* that turns off, and the 1u gates left it at -0.7 V at a lone chop edge. 37 fF
-* on each holds that kick to about 0.1 V.
-XCS1  na     vss    cap_cmim   w=5u    l=5u
-XCS2  na2    vss    cap_cmim   w=5u    l=5u
-XCS3  nc     vss    cap_cmim   w=5u    l=5u
-XCS4  nc2    vss    cap_cmim   w=5u    l=5u
-XCS5  ns     vss    cap_cmim   w=5u    l=5u
-XCS6  ns2    vss    cap_cmim   w=5u    l=5u
+* that turns off, and the 1u gates left it at -0.7 V at a lone chop edge. A
+* pMOS gate of about 40 fF on each holds that kick to about 0.1 V, and adds no
+* node to the stack as a MIM capacitor's series resistance would.
+XCS1  vdda   na     vdda   vdda   sg13_hv_pmos w=4u    l=4u    ng=1  m=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCS2  vdda   na2    vdda   vdda   sg13_hv_pmos w=4u    l=4u    ng=1  m=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCS3  vdda   nc     vdda   vdda   sg13_hv_pmos w=4u    l=4u    ng=1  m=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCS4  vdda   nc2    vdda   vdda   sg13_hv_pmos w=4u    l=4u    ng=1  m=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCS5  vdda   ns     vdda   vdda   sg13_hv_pmos w=4u    l=4u    ng=1  m=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCS6  vdda   ns2    vdda   vdda   sg13_hv_pmos w=4u    l=4u    ng=1  m=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---- switches --------------------------------------------------------------
 

@@ -246,8 +246,12 @@ schematic runs.
    Of three loop runs of commit 8451aef, two stopped with "timestep too
    small" at the 47-degree reference edge (46 degrees at tt after 20
    periods, 45 degrees at ff_hot after 8) and one at a blank edge (45
-   degrees at tt after 17). Each stack node now carries 37 fF of MIM
-   capacitance, and a 47 us window at tt keeps them above -0.11 V.
+   degrees at tt after 17). Each stack node now carries a pMOS gate of
+   about 40 fF, and a 47 us window at tt keeps them above -0.06 V. MIM
+   capacitors were tried first: their 55 mohm series resistance joined two
+   floating nodes in the stability bench's static chopper copies, the
+   operating point there came out as NaN and the bench ran past its time
+   limit.
 
 5 Controller
 ============
