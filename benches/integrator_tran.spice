@@ -37,7 +37,7 @@ Cinn   outn   0   50f
 * The same cmim device, charged by the differential current, gives the
 * expected slope at each corner.
 Iref   0      ref PWL(0 0 60u 0 60.01u 2u 100u 2u 100.01u 0)
-XCref  ref    0   cap_cmim w=336.7u l=336.7u
+XCref  ref    0   cap_cmim w=408.2u l=408.2u
 Rref   ref    0   1T
 
 .control

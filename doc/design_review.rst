@@ -61,7 +61,7 @@ in signoff/pending until then.
    * - DR-4
      - 100 pC at psi + 90 degrees on 100 pF is 1.0 V per side at ff_hot.
      - Serious
-     - C_int of 150 pF per side, since raised to 170 pF (DR-22).
+     - C_int of 150 pF per side, since raised to 250 pF (DR-22).
      - The loop bench prints the peak swing of each integrator side at every
        corner (integrator_swing rows, pending with the loop).
    * - DR-5
@@ -214,10 +214,12 @@ in signoff/pending until then.
        ticks to the peak puts 131 pC on C_int, 0.97 V per side on 135 pF
        (150 pF at bcs).
      - Serious
-     - C_int of 170 pF per side, 153 pF at bcs, so 131 pC is 0.86 V, 44 mV
-       under the project limit of 0.9 V.
-     - integrator_swing rows at every corner, pending with the loop;
-       integrator_tran reads 0.75 V at ff_hot.
+     - C_int of 170 pF per side at first. The loop run at ff_hot then
+       swung 1.14 V per side: with the strobe at tick 1347 the ramp to the
+       reference edge is 611 unblanked ticks, not 565. C_int is now 250 pF,
+       225 pF at bcs, for about 0.77 V (doc/failures.rst 2.6).
+     - integrator_swing rows at every corner, printed by the loop deck,
+       pending while the loop does not finish in CI.
    * - DR-23
      - The gm's regulated-cascode boosters are feedback amplifiers. Their
        loop oscillated in transient until 0.25 pF was placed on each

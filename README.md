@@ -25,7 +25,7 @@ paper 19.8).
         └──► gm ──► chopper ──► integrator ──► comparator ──┘
              (folded,        (chop = sense    (folded cascode,   (StrongARM,
               CT CMFB)        XNOR ref,        SC CMFB, C_int     SR latch,
-                              blank state)     170 pF a side)     level-down)
+                              blank state)     250 pF a side)     level-down)
  bias: iref 10 uA from the bench, opened in power-down, mirrored to every block
  level_up: pd, drive, sense, chop, blank, strobe and int_rst to vdda
 ```
