@@ -59,6 +59,11 @@ Rref  rref 0    1k
   set rohm = $&rval
   print gm_out_cm_v
 
+  * An operating point with the gm outputs far from vdda - 1.05 V is one of
+  * the gm's other solutions, and its noise is no figure of the circuit.
+  let cm_ok = abs(gm_out_cm_v - v(vdda) + 1.05) lt 0.3
+  set cmok = $&cm_ok
+
   * drive off (noise1), then drive on (noise3)
   noise v(op,on) Vdif lin 3 138.8k 139.0k
   alter Vcm dc = $vcmon
@@ -69,7 +74,11 @@ Rref  rref 0    1k
   let noise_on_nv  = inoise_spectrum[1]*1e9
   let gm_noise_nv  = max(noise_off_nv, noise_on_nv)
   let gm_ms        = noise1.onoise_spectrum[1]/noise1.inoise_spectrum[1]/2*1e3
-  print noise_off_nv noise_on_nv gm_noise_nv gm_ms
+  if $cmok > 0
+    print noise_off_nv noise_on_nv gm_noise_nv gm_ms
+  else
+    echo "gm output common mode off its design level, no noise figure"
+  end
 
   * rsil against an ideal resistor of the same value
   alter Rref = $rohm

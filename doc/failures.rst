@@ -251,7 +251,10 @@ schematic runs.
    capacitors were tried first: their 55 mohm series resistance joined two
    floating nodes in the stability bench's static chopper copies, the
    operating point there came out as NaN and the bench ran past its time
-   limit.
+   limit. With them the noise bench's operating point at ss_cold also found
+   another solution of the gm, its outputs at 0.31 V, and its noise still
+   met the row. The noise bench now prints no figure when the gm's output
+   common mode lies more than 0.3 V from vdda - 1.05 V.
 
 5 Controller
 ============
