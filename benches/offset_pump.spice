@@ -35,7 +35,10 @@ Rbo2  vdda ibo2 20Meg
 * ----------------------------------------------------------------------------
 
 * Two periods of the 30-slot pattern, the second with the other polarity,
-* repeated. Each sense and chop edge lags its blank edge by 3 ns.
+* written out twice and into a fifth period. With the sources repeated by
+* r=0 the tt run stopped with "timestep too small" at 216 us, where the
+* repeat begins.
+* Each sense and chop edge lags its blank edge by 3 ns.
 Vsense sense 0 pwl(
 + 0u 0  0.003u 0  0.006u {vdd}  3.603u {vdd}  3.606u 0  7.203u 0
 + 7.206u {vdd}  10.803u {vdd}  10.806u 0  14.403u 0  14.406u {vdd}  18.003u {vdd}
@@ -56,8 +59,28 @@ Vsense sense 0 pwl(
 + 176.406u 0  180.003u 0  180.006u {vdd}  183.603u {vdd}  183.606u 0  187.203u 0
 + 187.206u {vdd}  190.803u {vdd}  190.806u 0  194.403u 0  194.406u {vdd}  198.003u {vdd}
 + 198.006u 0  201.603u 0  201.606u {vdd}  205.203u {vdd}  205.206u 0  208.803u 0
-+ 208.806u {vdd}  212.403u {vdd}  212.406u 0  216u 0
-+ ) r=0
++ 208.806u {vdd}  212.403u {vdd}  212.406u 0  216u 0  216.003u 0  216.006u {vdd}
++ 219.603u {vdd}  219.606u 0  223.203u 0  223.206u {vdd}  226.803u {vdd}  226.806u 0
++ 230.403u 0  230.406u {vdd}  234.003u {vdd}  234.006u 0  237.603u 0  237.606u {vdd}
++ 241.203u {vdd}  241.206u 0  244.803u 0  244.806u {vdd}  248.403u {vdd}  248.406u 0
++ 252.003u 0  252.006u {vdd}  255.603u {vdd}  255.606u 0  259.203u 0  259.206u {vdd}
++ 262.803u {vdd}  262.806u 0  266.403u 0  266.406u {vdd}  273.603u {vdd}  273.606u 0
++ 277.203u 0  277.206u {vdd}  280.803u {vdd}  280.806u 0  284.403u 0  284.406u {vdd}
++ 288.003u {vdd}  288.006u 0  291.603u 0  291.606u {vdd}  295.203u {vdd}  295.206u 0
++ 298.803u 0  298.806u {vdd}  302.403u {vdd}  302.406u 0  306.003u 0  306.006u {vdd}
++ 309.603u {vdd}  309.606u 0  313.203u 0  313.206u {vdd}  316.803u {vdd}  316.806u 0
++ 320.403u 0  320.406u {vdd}  324.003u {vdd}  324.006u 0  327.603u 0  327.606u {vdd}
++ 331.203u {vdd}  331.206u 0  334.803u 0  334.806u {vdd}  338.403u {vdd}  338.406u 0
++ 342.003u 0  342.006u {vdd}  345.603u {vdd}  345.606u 0  349.203u 0  349.206u {vdd}
++ 352.803u {vdd}  352.806u 0  356.403u 0  356.406u {vdd}  360.003u {vdd}  360.006u 0
++ 363.603u 0  363.606u {vdd}  367.203u {vdd}  367.206u 0  370.803u 0  370.806u {vdd}
++ 374.403u {vdd}  374.406u 0  381.603u 0  381.606u {vdd}  385.203u {vdd}  385.206u 0
++ 388.803u 0  388.806u {vdd}  392.403u {vdd}  392.406u 0  396.003u 0  396.006u {vdd}
++ 399.603u {vdd}  399.606u 0  403.203u 0  403.206u {vdd}  406.803u {vdd}  406.806u 0
++ 410.403u 0  410.406u {vdd}  414.003u {vdd}  414.006u 0  417.603u 0  417.606u {vdd}
++ 421.203u {vdd}  421.206u 0  424.803u 0  424.806u {vdd}  428.403u {vdd}  428.406u 0
++ 432u 0  432.003u 0  432.006u {vdd}  435.603u {vdd}  435.606u 0
++ )
 Vchop  chopsrc 0 pwl(
 + 0u 0  0.003u 0  0.006u {vdd}  3.603u {vdd}  3.606u 0  7.203u 0
 + 7.206u {vdd}  10.803u {vdd}  10.806u 0  14.403u 0  14.406u {vdd}  18.003u {vdd}
@@ -80,7 +103,29 @@ Vchop  chopsrc 0 pwl(
 + 187.206u 0  190.803u 0  190.806u {vdd}  194.403u {vdd}  194.406u 0  198.003u 0
 + 198.006u {vdd}  201.603u {vdd}  201.606u 0  202.578u 0  202.581u {vdd}  205.203u {vdd}
 + 205.206u 0  208.803u 0  208.806u {vdd}  212.403u {vdd}  212.406u 0  216u 0
-+ ) r=0
++ 216.003u 0  216.006u {vdd}  219.603u {vdd}  219.606u 0  223.203u 0  223.206u {vdd}
++ 226.803u {vdd}  226.806u 0  230.403u 0  230.406u {vdd}  234.003u {vdd}  234.006u 0
++ 237.603u 0  237.606u {vdd}  241.203u {vdd}  241.206u 0  244.803u 0  244.806u {vdd}
++ 248.403u {vdd}  248.406u 0  252.003u 0  252.006u {vdd}  255.603u {vdd}  255.606u 0
++ 256.578u 0  256.581u {vdd}  259.203u {vdd}  259.206u 0  262.803u 0  262.806u {vdd}
++ 266.403u {vdd}  266.406u 0  273.603u 0  273.606u {vdd}  277.203u {vdd}  277.206u 0
++ 280.803u 0  280.806u {vdd}  284.403u {vdd}  284.406u 0  288.003u 0  288.006u {vdd}
++ 291.603u {vdd}  291.606u 0  295.203u 0  295.206u {vdd}  298.803u {vdd}  298.806u 0
++ 302.403u 0  302.406u {vdd}  306.003u {vdd}  306.006u 0  309.603u 0  309.606u {vdd}
++ 310.578u {vdd}  310.581u 0  313.203u 0  313.206u {vdd}  316.803u {vdd}  316.806u 0
++ 320.403u 0  320.406u {vdd}  324.003u {vdd}  324.006u 0  327.603u 0  327.606u {vdd}
++ 331.203u {vdd}  331.206u 0  334.803u 0  334.806u {vdd}  338.403u {vdd}  338.406u 0
++ 342.003u 0  342.006u {vdd}  345.603u {vdd}  345.606u 0  349.203u 0  349.206u {vdd}
++ 352.803u {vdd}  352.806u 0  356.403u 0  356.406u {vdd}  360.003u {vdd}  360.006u 0
++ 363.603u 0  363.606u {vdd}  364.578u {vdd}  364.581u 0  367.203u 0  367.206u {vdd}
++ 370.803u {vdd}  370.806u 0  374.403u 0  374.406u {vdd}  381.603u {vdd}  381.606u 0
++ 385.203u 0  385.206u {vdd}  388.803u {vdd}  388.806u 0  392.403u 0  392.406u {vdd}
++ 396.003u {vdd}  396.006u 0  399.603u 0  399.606u {vdd}  403.203u {vdd}  403.206u 0
++ 406.803u 0  406.806u {vdd}  410.403u {vdd}  410.406u 0  414.003u 0  414.006u {vdd}
++ 417.603u {vdd}  417.606u 0  418.578u 0  418.581u {vdd}  421.203u {vdd}  421.206u 0
++ 424.803u 0  424.806u {vdd}  428.403u {vdd}  428.406u 0  432u 0  432.003u 0
++ 432.006u {vdd}  435.603u {vdd}  435.606u 0
++ )
 Vblank blanksrc 0 pulse(0 {vdd} 0 3n 3n 147n {48 * tick})
 Bchopb  chopbsrc  0 V = {vdd} - v(chopsrc)
 Bblankb blankbsrc 0 V = {vdd} - v(blanksrc)
