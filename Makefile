@@ -9,7 +9,7 @@ PYTHON   ?= python3
 
 COSIM_SOURCES := tb/heiss_cosim.sv rtl/heiss_ctrl.sv
 
-.PHONY: all rtl logic logic_long decisions edges flow layout_png loop accuracy test clean
+.PHONY: all rtl logic logic_long decisions edges flow layout_png layout_chopper layout_chopper_png loop accuracy test clean
 
 all: rtl
 
@@ -64,6 +64,25 @@ layout_png:
 	$(LAYOUT_PYTHON) doc/plot_layout.py $(BUILD)/flow doc/controller_layout.png
 
 # ----------------------------------------------------------------------------
+# Merged chopper drawn in Magic from the kit's device generators
+# ----------------------------------------------------------------------------
+
+MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CHOPPER_GDS := $(BUILD)/layout/chopper.gds
+
+# Magic waits at its prompt after a Tcl error, so stdin is closed and the GDS
+# is checked afterwards.
+layout_chopper:
+	mkdir -p $(dir $(CHOPPER_GDS))
+	rm -f $(CHOPPER_GDS)
+	git describe --always --dirty > $(dir $(CHOPPER_GDS))commit.txt 2>/dev/null || echo unknown > $(dir $(CHOPPER_GDS))commit.txt
+	CHOPPER_GDS=$(CHOPPER_GDS) magic -dnull -noconsole -rcfile $(MAGICRC) layout/chopper.tcl < /dev/null
+	test -s $(CHOPPER_GDS)
+
+layout_chopper_png: layout_chopper
+	$(LAYOUT_PYTHON) doc/plot_chopper.py $(CHOPPER_GDS) doc/layout_chopper.png
+
+# ----------------------------------------------------------------------------
 # Main run: the loop at the typical corner
 # ----------------------------------------------------------------------------
 
@@ -96,7 +115,7 @@ accuracy: rtl
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: rtl
+test: rtl layout_chopper
 	$(PYTHON) -m pytest -q tests
 	cat signoff/pending
 	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
