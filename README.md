@@ -115,6 +115,8 @@ make loop      # the loop at tt, 45, 44 and 46 degrees, run to their end
 make accuracy  # the loop decks' simulator settings against a tight run
 make flow      # the controller through the OpenROAD flow, with its figures
 make layout_png  # doc/controller_layout.png from the last make flow
+make layout_chopper      # the merged chopper drawn in Magic, build/layout/chopper.gds
+make layout_chopper_png  # doc/layout_chopper.png from that GDS
 ```
 
 `make loop` runs the whole macro for 34 drive periods, about 95 minutes of
@@ -141,6 +143,16 @@ in $FLOW_HOME, run once by hand on that layout) flagged only the 15 density
 rules of the die, because the block carries no metal or active fill. The
 kit's full DRC deck was not run.
 
+`make layout_chopper` runs layout/chopper.tcl in Magic with the kit's
+magicrc. The script places the kit's sg13_hv device generators, wires them
+and writes build/layout/chopper.gds, which `make test` draws before it runs
+signoff/chopper.toml. That configuration judges the drawn chopper alone:
+DRC in the kit's KLayout decks, LVS against cells/chopper.spice, and the
+on-resistance of its four chopping switches on the extracted netlist at the
+three locked corners. At commit d6dfab3 it passed, with 5.04 kohm at
+ss_cold against 10 kohm (doc/chopper_layout.rst). heiss_phase.toml still
+simulates the chopper's schematic.
+
 `.ci/run` installs the Python packages, checks the flow's tools, and runs
 `make test`.
 
@@ -159,6 +171,7 @@ row names the trim bench, so CI does not run it.
 | rtl/, tb/ | the controller, its self-checking bench and its co-simulation wrapper |
 | flow/ | the controller's OpenROAD flow settings, constraints and report reader |
 | model/ | the Python loop model and its model bench (doc/model.rst) |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, controller, run record, design failure notes, plot script and plots |
+| signoff/ | the configurations, the locked limits and the pending list |
+| layout/ | Magic scripts of the drawn blocks |
+| doc/ | design review, controller, chopper layout, run record, design failure notes, plot scripts and plots |
 | tests/ | tests of the model and measurement code, with their inputs in tests/cases/ |
