@@ -9,7 +9,7 @@ PYTHON   ?= python3
 
 COSIM_SOURCES := tb/heiss_cosim.sv rtl/heiss_ctrl.sv
 
-.PHONY: all rtl logic logic_long decisions edges flow layout_png loop accuracy test clean
+.PHONY: all rtl logic logic_long decisions edges flow layout_png loop accuracy datasheet_plots test clean
 
 all: rtl
 
@@ -91,6 +91,28 @@ accuracy: rtl
 	signoff sim $(BUILD)/heiss_phase_accuracy.toml settle_tight --corner tt --samples 0; wait
 	$(PYTHON) benches/settle_compare.py $(ACCURACY).sim.settle/spec/settle/tt/run.log \
 	    $(ACCURACY).sim.settle_tight/spec/settle_tight/tt/run.log
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+
+# The model bench and a .noise sweep of the gm at tt, each on one ngspice
+# thread, then doc/datasheet_curve.png and doc/datasheet_noise.png. Outside
+# CI; the plot script needs matplotlib (PLOT_PYTHON, README section 4).
+DATASHEET   := $(BUILD)/datasheet
+PLOT_PYTHON ?= $(PYTHON)
+
+datasheet_plots:
+	mkdir -p $(DATASHEET)
+	{ git rev-parse --short HEAD; \
+	  test -z "$$(git status --porcelain -- cells benches model signoff doc/plot_datasheet.py)" || echo "with local changes"; \
+	} > $(DATASHEET)/commit.txt
+	cp $(CONFIG) $(BUILD)/heiss_phase_datasheet.toml
+	printf '\n[[bench]]\nname = "%s"\ndeck = "benches/%s.spice"\n' \
+	    noise_spectrum noise_spectrum >> $(BUILD)/heiss_phase_datasheet.toml
+	signoff sim $(CONFIG) model --corner tt -j 1 --out $(DATASHEET)/model
+	signoff sim $(BUILD)/heiss_phase_datasheet.toml noise_spectrum --corner tt -j 1 --out $(DATASHEET)/noise
+	OMP_NUM_THREADS=1 $(PLOT_PYTHON) doc/plot_datasheet.py $(DATASHEET) doc
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
