@@ -115,6 +115,7 @@ make loop      # the loop at tt, 45, 44 and 46 degrees, run to their end
 make accuracy  # the loop decks' simulator settings against a tight run
 make flow      # the controller through the OpenROAD flow, with its figures
 make layout_png  # doc/controller_layout.png from the last make flow
+make datasheet_plots  # the datasheet's model curve and gm noise plots at tt
 ```
 
 `make loop` runs the whole macro for 34 drive periods, about 95 minutes of
@@ -124,6 +125,20 @@ loop after 5 minutes in CI. `python3 doc/plot_loop.py RUN_FOLDER` then draws
 doc/loop_tt.png from the run's trace (it needs matplotlib). `make accuracy`
 runs the first three decisions twice, with the loop decks' settings and with
 trtol 1 and a 10 ns maximum step, and prints the difference.
+
+The datasheet is doc/datasheet.rst. `make datasheet_plots` runs the model
+bench and a .noise sweep of the gm (benches/noise_spectrum.spice, through a
+copy of the configuration in build/) at tt on one ngspice thread each, in
+about a minute and a half, and then doc/plot_datasheet.py draws
+doc/datasheet_curve.png and doc/datasheet_noise.png from those runs. The
+script needs matplotlib, which CI does not install. It can be installed
+from PyPI into a virtual environment under build/:
+
+```
+python3 -m venv --system-site-packages build/venv
+build/venv/bin/pip install matplotlib
+make datasheet_plots PLOT_PYTHON=build/venv/bin/python
+```
 
 `make flow` takes rtl/heiss_ctrl.sv through the stock OpenROAD flow in
 $FLOW_HOME on ihp-sg13g2's 1.2 V cells, with the settings in flow/config.mk
@@ -160,5 +175,5 @@ row names the trim bench, so CI does not run it.
 | flow/ | the controller's OpenROAD flow settings, constraints and report reader |
 | model/ | the Python loop model and its model bench (doc/model.rst) |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, controller, run record, design failure notes, plot script and plots |
+| doc/ | datasheet, design review, controller, loop model, run record, design failure notes, plot scripts and plots |
 | tests/ | tests of the model and measurement code, with their inputs in tests/cases/ |
