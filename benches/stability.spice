@@ -209,6 +209,12 @@ CbHn  xbc.xn  0  1e-18
 +        v(xbb.sg)=1 v(xbc.sg)=1
 .endif
 
+* The static chopper copies leave NAND stack nodes with no DC path but through
+* off devices and the pMOS gates that load them. Without 1 Tohm from every
+* node to ground the operating point at ss_cold fell back to the transient
+* one and found the gm replicas in another state (a CMFB margin of 414 deg).
+.options rshunt=1e12
+
 .nodeset v(g_ap)={vdd-1.15} v(g_an)={vdd-1.15} v(g_bp)={vdd-1.15} v(g_bn)={vdd-1.15}
 +        v(g_cp)={vdd-1.15} v(g_cn)={vdd-1.15} v(g_lp)={vdd-1.15} v(g_ln)={vdd-1.15}
 +        v(g_kp)={vdd-1.15} v(g_kn)={vdd-1.15} v(xga.sg)=1 v(xgb.sg)=1 v(xgc.sg)=1
