@@ -254,7 +254,11 @@ schematic runs.
    limit. With them the noise bench's operating point at ss_cold also found
    another solution of the gm, its outputs at 0.31 V, and its noise still
    met the row. The noise bench now prints no figure when the gm's output
-   common mode lies more than 0.3 V from vdda - 1.05 V.
+   common mode lies more than 0.3 V from vdda - 1.05 V. With the pMOS
+   gates the stability bench's operating point at ss_cold still fell back
+   to the transient one and found its gm replicas in another state (a CMFB
+   margin of 414 degrees, which met the row); with rshunt at 1 Tohm, as the
+   whole-macro harness has it, it converges and reads 65.3 degrees.
 
 5 Controller
 ============
