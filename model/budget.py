@@ -63,8 +63,10 @@ def flat_gm(readout):
 
 
 def ideal(readout):
-    """Flat Gm, no offsets and no mismatch, at the corner's temperature and baseline."""
-    return dataclasses.replace(flat_gm(readout), comparator_offset=0.0, gm_offset=0.0, drive_mismatch=0.0)
+    """Flat Gm and bias, no offsets, mismatch or sink recovery, at the corner's
+    temperature and baseline."""
+    return dataclasses.replace(flat_gm(readout), comparator_offset=0.0, gm_offset=0.0, drive_mismatch=0.0,
+                               bias_step=0.0, drive_step=0.0)
 
 
 def thresholds(readout):
@@ -86,17 +88,24 @@ def detector(readout, thermal_phase, delays):
 
 
 def long_run(readout, thermal_phase, pair, delays):
+    """Tracked phase of a long conversion with the wires' alternating starts."""
     low, high = pair
     return low + (high - low) * detector(readout, thermal_phase, delays).balance()
 
 
-def worst_error(readout, phases, pair, delays, periods=SHORT):
+def conversion(readout, thermal_phase, pair, delays, periods=OSR, carried=True):
+    """Tracked phase of one conversion from reset."""
+    count = detector(readout, thermal_phase, delays).run(periods, carried=carried)
+    return loop.tracked(pair, count, periods)
+
+
+def worst_error(readout, phases, pair, delays, periods=SHORT, carried=True):
     """Worst tracked-phase error of one conversion from reset over a sweep."""
     worst = 0.0
     for phase in phases:
         unit = detector(readout, phase, delays)
         for threshold in thresholds(readout):
-            error = loop.tracked(pair, unit.run(periods, threshold), periods) - phase
+            error = loop.tracked(pair, unit.run(periods, threshold, carried=carried), periods) - phase
             worst = max(worst, abs(error))
     return worst
 
@@ -127,13 +136,18 @@ def curve_error_deg(readout, references, periods=OSR, ratios=None):
 
 
 def pairing_deg(readout, references, paired=True):
-    """Tracked-phase shift from the review's drive mismatch and gm offset."""
+    """Tracked-phase shift from the review's drive mismatch and gm offset.
+
+    The wires forget each previous period here, since a mismatch that moves
+    the bit pattern also moves the history term, which history_deg holds.
+    """
     clean = ideal(readout)
     skewed = dataclasses.replace(clean, drive_mismatch=REVIEW_DRIVE_MISMATCH, gm_offset=REVIEW_GM_OFFSET)
     delays = references.pair(PAIR)
     worst = 0.0
     for phase in sweep(44.5, 45.5, 0.02):
-        counts = [detector(unit, phase, delays).run(PAIRING_PERIODS, paired=paired) for unit in (clean, skewed)]
+        counts = [detector(unit, phase, delays).run(PAIRING_PERIODS, paired=paired, carried=False)
+                  for unit in (clean, skewed)]
         worst = max(worst, abs(counts[1] - counts[0]) * (PAIR[1] - PAIR[0]) / PAIRING_PERIODS)
     return worst
 
@@ -167,19 +181,29 @@ def figures(readout, references=None):
 
     # error terms of the budget
     short_sweep = sweep(44.0, 46.0, 0.01)
-    result["quantization_deg"] = worst_error(flat, short_sweep, PAIR, exact)
+    result["quantization_deg"] = worst_error(flat, short_sweep, PAIR, exact, carried=False)
     result["rounding_deg"] = max(
         abs(long_run(flat, phase, PAIR, rounded) - long_run(flat, phase, PAIR, exact))
         for phase in sweep(43.5, 46.5, 0.25))
     result["gm_step_deg"] = abs(long_run(readout, NOMINAL, PAIR, rounded)
                                 - long_run(flat_gm(readout), NOMINAL, PAIR, rounded))
+    result["bias_step_deg"] = abs(long_run(readout, NOMINAL, PAIR, rounded)
+                                  - long_run(dataclasses.replace(readout, bias_step=0.0), NOMINAL, PAIR, rounded))
+    result["recovery_deg"] = abs(long_run(readout, NOMINAL, PAIR, rounded)
+                                 - long_run(dataclasses.replace(readout, drive_step=0.0), NOMINAL, PAIR, rounded))
     result["comparator_deg"] = thresholds(readout)[0] / (SHORT * slope)
     result["pairing_deg"] = pairing_deg(readout, references)
     result["ota_leak_mdeg_per_mv"] = 1e-3 / (2 * readout.gm_rout) * loop.PERIOD / slope * 1e3
 
+    # The wires keep the previous period's last slots, so a conversion moves
+    # wherever the bit pattern repeats a polarity across the period boundary.
+    long_sweep = sweep(43.5, 46.5, 0.25)
+    converted = {phase: conversion(readout, phase, PAIR, rounded) for phase in long_sweep}
+    result["history_deg"] = max(
+        abs(converted[phase] - conversion(readout, phase, PAIR, rounded, carried=False)) for phase in long_sweep)
+
     # whole model
-    result["long_error_deg"] = max(
-        abs(long_run(readout, phase, PAIR, rounded) - phase) for phase in sweep(43.5, 46.5, 0.25))
+    result["long_error_deg"] = max(abs(converted[phase] - phase) for phase in long_sweep)
     result["tracked_error_deg"] = worst_error(readout, short_sweep, PAIR, rounded)
     result["curve_error_deg"] = curve_error_deg(readout, references)
     result["curve_error_short_deg"] = curve_error_deg(readout, references, SHORT)

@@ -25,7 +25,7 @@ def test_delays_round_to_the_nearest_tick(references):
     assert budget.at_tick(50.13) == 50.25
     exact = references.pair(budget.PAIR, rounded=False)
     assert references.pair(budget.PAIR) == tuple(budget.at_tick(delay) for delay in exact)
-    assert 45.9 < exact[0] < 46.2 and 49.9 < exact[1] < 50.2
+    assert 45.2 < exact[0] < 45.5 and 49.4 < exact[1] < 49.7
 
 
 def test_thresholds_of_both_signs():
@@ -75,6 +75,21 @@ def test_gm_step_times_baseline(references):
     assert shift < -0.15
 
 
+def test_bias_step_times_baseline(references):
+    readout = dataclasses.replace(HOT, bias_step=-2.5e-3, gm_bias_gain=0.45)
+    delays = references.pair(budget.PAIR)
+    shift = (budget.long_run(readout, budget.NOMINAL, budget.PAIR, delays)
+             - budget.long_run(dataclasses.replace(readout, bias_step=0.0), budget.NOMINAL, budget.PAIR, delays))
+
+    # With the drive off, the sense currents and Gm both fall with the bias.
+    # At tick 541 the drive-off half holds 344 closed ticks more of reference
+    # -1 than of +1, so a negative baseline reads low.
+    _, slope, baseline = slope_and_baseline(readout, references)
+    hand = -2.5e-3 * (1 + 0.45) * baseline * -344 / 1440 / slope
+    assert shift == pytest.approx(hand, rel=0.08)
+    assert shift < -0.5
+
+
 def test_comparator_term_against_the_loop(references):
     readout = dataclasses.replace(budget.ideal(HOT), comparator_offset=20e-3)
     delays = references.pair(budget.PAIR)
@@ -82,7 +97,7 @@ def test_comparator_term_against_the_loop(references):
     shifts = []
     for phase in budget.sweep(44.0, 46.0, 0.01):
         detector = budget.detector(readout, phase, delays)
-        counts = [detector.run(budget.SHORT, value) for value in (threshold, 0.0)]
+        counts = [detector.run(budget.SHORT, value, carried=False) for value in (threshold, 0.0)]
         shifts.append((counts[0] - counts[1]) * 4 / budget.SHORT)
     slope = budget.detector(readout, budget.NOMINAL, delays).slope(budget.PAIR)
     expected = threshold / (budget.SHORT * slope)
@@ -101,7 +116,7 @@ def test_rounding_shifts_the_tracked_phase(references):
 def test_quantization_of_32_periods(references):
     readout = budget.ideal(HOT)
     worst = budget.worst_error(readout, budget.sweep(44.0, 46.0, 0.01), budget.PAIR,
-                               references.pair(budget.PAIR, rounded=False))
+                               references.pair(budget.PAIR, rounded=False), carried=False)
     assert worst == pytest.approx(0.085, abs=0.006)
 
 
@@ -125,12 +140,14 @@ def test_curve_worst_in_either_order(references):
 
 
 def test_curve_follows_the_first_order_phase(references):
-    # At the pole the transducer sits at 45 degrees, between 43 and 47, and a
-    # long conversion leaves only the rounding of the two delays.
+    # At the pole the transducer sits at 45 degrees, between 43 and 47, and at
+    # twice the pole at 63.4 degrees, between 61 and 65. Each point of the
+    # curve is the conversion on its own pair.
     readout = budget.ideal(HOT)
-    rounded = budget.long_run(readout, 45.0, budget.PAIR, references.pair(budget.PAIR)) - 45.0
-    assert budget.curve_error_deg(readout, references, ratios=[1.0]) == pytest.approx(abs(rounded), abs=1e-3)
-    assert budget.curve_error_deg(HOT, references, ratios=[0.5, 2.0]) < 0.25
+    for ratio, pair in ((1.0, (43, 47)), (2.0, (61, 65))):
+        phase = math.degrees(math.atan(ratio))
+        error = budget.conversion(readout, phase, pair, references.pair(pair)) - phase
+        assert budget.curve_error_deg(readout, references, ratios=[ratio]) == pytest.approx(abs(error), abs=1e-9)
 
 
 def test_pairing_removes_the_dead_zone(references):
@@ -147,9 +164,9 @@ def test_figures_at_ff_hot(references):
     assert figures["gm_step_deg"] == pytest.approx(abs(shift))
     assert figures["resolution_mdeg"] == pytest.approx(budget.resolution_mdeg(HOT, references))
     assert figures["curve_error_deg"] < figures["curve_error_short_deg"]
-    assert figures["fall43_tick"] == 544 and figures["fall47_tick"] == 560
+    assert figures["fall43_tick"] == 541 and figures["fall47_tick"] == 558
     assert figures["baseline_mv"] == pytest.approx(-12.8, abs=0.5)
-    assert figures["signal_mv"] == pytest.approx(1.39, abs=0.03)
-    assert figures["phase_slope_uv_per_deg"] == pytest.approx(14.3, abs=0.3)
+    assert figures["signal_mv"] == pytest.approx(1.41, abs=0.03)
+    assert figures["phase_slope_uv_per_deg"] == pytest.approx(14.7, abs=0.3)
     # Gm times the residual baseline from the strobe to the falling edge
     assert figures["swing_v"] == pytest.approx(0.265e-3 * 12.8e-3 * 611 * loop.PERIOD / 1440 / 153e-12, rel=0.1)

@@ -31,7 +31,7 @@ def test_known_answer_off_the_midpoint():
     # At 44 degrees a quarter of the periods take the 47-degree reference;
     # inverted decisions would give three quarters.
     ticks, count, decisions, polarities = loop_decisions.conversion(1024, 44.0)
-    assert ticks == [544, 560]
+    assert ticks == [541, 558]
     assert 43 + 4 * count / 1024 == pytest.approx(44.0, abs=0.05)
     assert sum(decisions[:1023]) == count
     assert len(decisions) == len(polarities) == 1024

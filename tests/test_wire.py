@@ -1,5 +1,5 @@
 # ============================================================================
-# test_wire.py    reference delays of the loop model
+# test_wire.py    hot-wire response and reference edges of the loop model
 # ============================================================================
 
 import math
@@ -9,15 +9,112 @@ import pytest
 
 from model import wire
 
+DT = 1e-8
 
-def test_sine_nulls_at_its_own_phase():
-    phase = (np.arange(14400) + 0.5) / 14400
-    for lag in (30.0, 45.0, 60.0):
-        rise = np.sin(2 * math.pi * phase - math.radians(lag))
-        assert abs(wire.demodulated(lag, phase, rise)) < 1e-4
-        assert wire.demodulated(lag + 5, phase, rise) > 0
-        assert wire.demodulated(lag - 5, phase, rise) < 0
 
+def stepped(current, thermal_phase, start, ambient=27.0, substeps=200):
+    """Mean rise in each sample by plain small steps, for comparison."""
+    tau = wire.time_constant(thermal_phase)
+    step = DT / substeps
+    rise, means = start, []
+    for level in current:
+        total = 0.0
+        for _ in range(substeps):
+            power = level**2 * wire.resistance(rise, ambient)
+            after = rise + (power * wire.RTH - rise) * step / tau
+            total += (rise + after) / 2
+            rise = after
+        means.append(total / substeps)
+    return np.array(means), rise
+
+
+# ----------------------------------------------------------------------------
+# Rise under a sampled current
+# ----------------------------------------------------------------------------
+
+def test_time_constant_places_the_pole():
+    # 45 degrees puts the pole at the drive frequency, 60 degrees at f / tan 60
+    assert wire.time_constant(45.0) == pytest.approx(1 / (2 * math.pi * wire.F_DRIVE))
+    assert wire.time_constant(60.0) == pytest.approx(math.sqrt(3) / (2 * math.pi * wire.F_DRIVE))
+
+
+@pytest.mark.parametrize("bad", [0.0, 90.0, -45.0, float("nan")])
+def test_thermal_phase_out_of_range_fails(bad):
+    with pytest.raises(ValueError):
+        wire.time_constant(bad)
+
+
+def test_settled_rise_with_its_own_heating():
+    # 3 mA through 110 ohm with 10 C/mW: 9.9 C without feedback, and the
+    # 0.4 %/C feedback divides it by 1 - 0.0396.
+    response = wire.response(np.full(20000, 3e-3), 45.0, 27.0, 2e-8)
+    assert response.periodic_start() == pytest.approx(9.9 / (1 - 0.0396), rel=1e-9)
+    assert response.mean(0.0)[-1] == pytest.approx(9.9 / (1 - 0.0396), rel=1e-3)
+
+
+def test_step_response_follows_the_slowed_time_constant():
+    current = np.full(4000, 3e-3)
+    response = wire.response(current, 45.0, 27.0, DT)
+    slowed = wire.time_constant(45.0) / (1 - 0.0396)
+    settled = 9.9 / (1 - 0.0396)
+    assert response.end(0.0) == pytest.approx(settled * (1 - math.exp(-4000 * DT / slowed)), rel=1e-9)
+
+
+def test_response_matches_small_steps_from_any_start():
+    rng = np.random.default_rng(3)
+    current = rng.choice([0.5e-3, 1.0e-3, 3.0e-3, 3.5e-3], size=60)
+    response = wire.response(current, 30.0, 85.0, DT)
+    for start in (0.0, 7.5):
+        means, end = stepped(current, 30.0, start, ambient=85.0)
+        assert np.allclose(response.mean(start), means, rtol=0, atol=2e-6)
+        assert response.end(start) == pytest.approx(end, abs=2e-6)
+
+
+def test_periodic_start_returns_at_the_end():
+    current = np.where(np.arange(1440) < 720, 3.5e-3, 1.0e-3)
+    response = wire.response(current, 45.0, 27.0, 1 / (wire.F_DRIVE * 1440))
+    start = response.periodic_start()
+    assert response.end(start) == pytest.approx(start, rel=1e-12)
+    rise = response.mean(start)
+    assert rise.min() == pytest.approx(start, abs=0.02)
+    assert 5 < rise.mean() < 10
+
+
+def test_sense_step_changes_the_slope_of_the_rise():
+    # Without feedback, a slot at 1 mA and one at 0.5 mA differ in rise by
+    # (1 - 0.25) mA2 x R0 x Rth x slot / tau: 0.17 C for 3.6 us at 45 degrees.
+    slot = 360
+    current = np.tile(np.repeat([1.0e-3, 0.5e-3], slot), 4)
+    response = wire.response(current, 45.0, 27.0, DT)
+    rise = response.mean(response.periodic_start())
+    first = rise[3 * slot - 1] - rise[2 * slot - 1]
+    second = rise[4 * slot - 1] - rise[3 * slot - 1]
+    expected = (1.0e-3**2 - 0.5e-3**2) * wire.R0 * wire.RTH * slot * DT / wire.time_constant(45.0)
+    assert first - second == pytest.approx(expected, rel=0.05)
+    assert first > second
+
+
+def test_thermal_runaway_fails():
+    with pytest.raises(ValueError, match="runs away"):
+        wire.response(np.array([1e-3, 20e-3]), 45.0, 27.0, DT)
+
+
+def test_empty_sample_length_fails():
+    with pytest.raises(ValueError, match="sample length"):
+        wire.response(np.array([1e-3]), 45.0, 27.0, 0.0)
+
+
+def test_ambient_scales_the_rise_through_r0():
+    current = np.full(100, 2.5e-3)
+    cold = wire.response(current, 45.0, -20.0, DT).periodic_start()
+    hot = wire.response(current, 45.0, 85.0, DT).periodic_start()
+    gain = 1 - 2.5e-3**2 * wire.R0 * wire.ALPHA * wire.RTH
+    assert hot - cold == pytest.approx(2.5e-3**2 * wire.R0 * wire.ALPHA * 105 * wire.RTH / gain, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Reference edges
+# ----------------------------------------------------------------------------
 
 def test_reference_edges():
     phase = np.array([0.0, 135.2, 135.3, 314.9, 315.3]) / 360
@@ -27,72 +124,6 @@ def test_reference_edges():
 def test_falling_tick():
     assert wire.falling_tick(45.25) == 541
     assert wire.falling_tick(49.75) == 559
-
-
-def test_square_wave_delays_lie_past_the_thermal_phase():
-    low, high = wire.null_delay(43.0), wire.null_delay(47.0)
-    assert 43.0 < low < 47.0
-    assert 47.0 < high < 51.0
-    assert 3.5 < high - low < 4.5
-
-
-@pytest.mark.parametrize("bad", [0.0, 90.0, -45.0, float("nan")])
-def test_thermal_phase_out_of_range_fails(bad):
-    with pytest.raises(ValueError):
-        wire.wire_period(bad)
-
-
-def test_drive_and_sense_currents_heat_together(monkeypatch):
-    # Without I2R feedback the mean rise is Rth R0 times the mean square
-    # current: drive and sense add in the wire before they are squared.
-    monkeypatch.setattr(wire, "ALPHA", 0.0)
-    _, rise = wire.wire_period(45.0)
-    on = ((3.5e-3) ** 2 + (3.0e-3) ** 2) / 2
-    off = ((1.0e-3) ** 2 + (0.5e-3) ** 2) / 2
-    assert rise.mean() == pytest.approx(wire.RTH * wire.R0 * (on + off) / 2, rel=1e-4)
-
-
-def test_mean_rise_balances_the_mean_power():
-    phase, rise = wire.wire_period(45.0, ambient=85.0)
-    current = np.where(phase < 0.5, wire.I_DRIVE, 0.0)
-    square = np.mean([(current + level) ** 2 for level in wire.SENSE_LEVELS], axis=0)
-    power = square * wire.resistance(rise, 85.0)
-    assert rise.mean() == pytest.approx(wire.RTH * power.mean(), rel=1e-3)
-
-
-def test_exact_period_matches_time_stepping():
-    steps = 1440
-    phase, exact = wire.wire_period(60.0, steps=steps)
-    f_pole = wire.F_DRIVE / math.tan(math.radians(60.0))
-    tau = 1 / (2 * math.pi * f_pole)
-    dt = 1 / (wire.F_DRIVE * steps)
-    rise, stepped = 0.0, np.empty(steps)
-    for _ in range(40):
-        for index in range(steps):
-            current = wire.I_DRIVE if phase[index] < 0.5 else 0.0
-            square = np.mean([(current + level) ** 2 for level in wire.SENSE_LEVELS])
-            target = square * wire.resistance(rise) * wire.RTH
-            rise = target + (rise - target) * math.exp(-dt / tau)
-            stepped[index] = rise
-    assert np.max(np.abs(stepped - exact)) < 0.05
-    assert np.ptp(exact) > 5
-
-
-def test_ambient_scales_the_waveform_only():
-    cold = wire.wire_period(45.0, ambient=-20.0)[1]
-    hot = wire.wire_period(45.0, ambient=85.0)[1]
-    ratio = wire.resistance(0.0, 85.0) / wire.resistance(0.0, -20.0)
-    assert np.allclose(hot, cold * ratio)
-
-
-def test_thermal_runaway_fails():
-    with pytest.raises(ValueError, match="runs away"):
-        wire.wire_period(45.0, drive=20e-3)
-
-
-def test_odd_steps_fail():
-    with pytest.raises(ValueError, match="even"):
-        wire.wire_period(45.0, steps=1441)
 
 
 def test_tick_delay_inverts_falling_tick():
