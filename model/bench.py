@@ -16,9 +16,12 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 # deck, and the figures that the model takes from its log
 DECKS = {
     "gm_dc":       ("benches/gm_dc.spice",       ("gm_ms", "gm_on_ms", "gm_rout_mohm")),
+    "gm_bias":     ("benches/gm_bias.spice",     ("gm_bias_gain",)),
     "noise":       ("benches/noise.spice",       ("noise_off_nv", "noise_on_nv")),
     "comparator":  ("benches/comparator.spice",  ("comp_errors", "comp_offset_signed_mv")),
     "model_parts": ("benches/model_parts.spice", ("rp_ohm", "cint_pf")),
+    "sinks":       ("benches/sinks.spice",       ("sink_d1_ma", "sink_d2_ma", "sink_a_ma", "sink_b_ma", "sink_c_ma",
+                                                  "bias_step_ppm", "drive_step_us", "drive_recovery_ns")),
 }
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -75,6 +78,15 @@ def design_values(root=ROOT):
     codes = trim_codes((root / "benches" / "trim.spice").read_text())
     params = {"rp_w": resistor[0], "rp_l": resistor[1], "cint_w": cap[0], "cint_l": cap[1]}
     return {name: f"{value}u" for name, value in params.items()}, codes
+
+
+def deck_params(name, sizes, codes):
+    """Parameters that a deck takes from the macro's own files."""
+    if name == "model_parts":
+        return sizes
+    if name == "sinks":
+        return {f"code_{sink}": code for sink, code in codes.items()}
+    return None
 
 
 # ----------------------------------------------------------------------------
@@ -138,9 +150,12 @@ def read_figures(log, names, source):
 def corner_readout(blocks, ambient, codes):
     if blocks["comp_errors"] != 0:
         raise BenchError(f"comparator: {blocks['comp_errors']:g} wrong decisions, so its offset is no figure")
-    for name in ("gm_ms", "gm_on_ms", "gm_rout_mohm", "noise_off_nv", "noise_on_nv", "rp_ohm", "cint_pf"):
+    for name in ("gm_ms", "gm_on_ms", "gm_rout_mohm", "noise_off_nv", "noise_on_nv", "rp_ohm", "cint_pf",
+                 "gm_bias_gain", "drive_recovery_ns", *(f"sink_{sink}_ma" for sink in loop.SINKS)):
         if not blocks[name] > 0:
             raise BenchError(f"{name} = {blocks[name]:g} must be positive")
+    if blocks["drive_step_us"] < 0:
+        raise BenchError(f"drive_step_us = {blocks['drive_step_us']:g} must not be negative")
     return loop.Readout(
         ambient=ambient,
         gm_off=blocks["gm_ms"] * 1e-3,
@@ -152,6 +167,11 @@ def corner_readout(blocks, ambient, codes):
         c_int=blocks["cint_pf"] * 1e-12,
         rp=blocks["rp_ohm"],
         codes=codes,
+        sinks={sink: blocks[f"sink_{sink}_ma"] * 1e-3 for sink in loop.SINKS},
+        bias_step=blocks["bias_step_ppm"] * 1e-6,
+        gm_bias_gain=blocks["gm_bias_gain"],
+        drive_step=blocks["drive_step_us"] * 1e-6,
+        drive_recovery=blocks["drive_recovery_ns"] * 1e-9,
     )
 
 
@@ -161,11 +181,11 @@ def main(environ=os.environ):
             environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"))
     except KeyError as missing:
         raise BenchError(f"{missing.args[0]} is not set; run this through signoff") from None
-    params, codes = design_values()
+    sizes, codes = design_values()
 
     blocks = {}
     for name, (path, names) in DECKS.items():
-        deck = compose((ROOT / path).read_text(), header, netlist, params if name == "model_parts" else None)
+        deck = compose((ROOT / path).read_text(), header, netlist, deck_params(name, sizes, codes))
         blocks.update(read_figures(simulate(name, deck, folder), names, name))
     unit = corner_readout(blocks, float(temperature), codes)
 
@@ -176,6 +196,11 @@ def main(environ=os.environ):
         "comp_offset_mv": blocks["comp_offset_signed_mv"],
         "rp_ohm": blocks["rp_ohm"],
         "cint_pf": blocks["cint_pf"],
+        **{f"sink_{sink}_ma": blocks[f"sink_{sink}_ma"] for sink in loop.SINKS},
+        "bias_step_ppm": blocks["bias_step_ppm"],
+        "gm_bias_gain": blocks["gm_bias_gain"],
+        "drive_step_us": blocks["drive_step_us"],
+        "drive_recovery_ns": blocks["drive_recovery_ns"],
     }
     printed.update(budget.figures(unit))
     for name, value in printed.items():

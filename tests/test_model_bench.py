@@ -18,6 +18,8 @@ BLOCKS = {
     "noise_off_nv": 10.13, "noise_on_nv": 10.11,
     "comp_errors": 0.0, "comp_offset_signed_mv": -0.201,
     "rp_ohm": 111.97, "cint_pf": 170.1,
+    "sink_d1_ma": 2.5487, "sink_d2_ma": 2.5480, "sink_a_ma": 0.51001, "sink_b_ma": 0.50594, "sink_c_ma": 0.50590,
+    "bias_step_ppm": -2303.0, "gm_bias_gain": 0.4257, "drive_step_us": 21.3, "drive_recovery_ns": 153.5,
 }
 
 
@@ -54,6 +56,15 @@ def test_baseline_resistor():
     assert bench.baseline_resistor(text) == ("6", "95")
     with pytest.raises(bench.BenchError):
         bench.baseline_resistor(text.replace("l=95u\n", "l=96u\n"))
+
+
+def test_deck_parameters():
+    sizes = {"rp_w": "6u", "rp_l": "95u", "cint_w": "408.2u", "cint_l": "408.2u"}
+    codes = {"d1": 27, "d2": 26, "a": 27, "b": 30, "c": 31}
+    assert bench.deck_params("model_parts", sizes, codes) == sizes
+    assert bench.deck_params("sinks", sizes, codes) == {"code_d1": 27, "code_d2": 26, "code_a": 27, "code_b": 30,
+                                                         "code_c": 31}
+    assert bench.deck_params("gm_dc", sizes, codes) is None
 
 
 def test_trim_codes():
@@ -158,6 +169,13 @@ def test_block_figures_in_si_units():
     assert readout.comparator_offset == pytest.approx(-0.201e-3)
     assert readout.c_int == pytest.approx(170.1e-12)
     assert readout.rp == pytest.approx(111.97)
+    drive, sense = readout.currents()
+    assert drive == pytest.approx({"d1": 2.5487e-3, "d2": 2.5480e-3})
+    assert sense == pytest.approx({"a": 0.51001e-3, "b": 0.50594e-3, "c": 0.50590e-3})
+    assert readout.bias_step == pytest.approx(-2.303e-3)
+    assert readout.gm_bias_gain == pytest.approx(0.4257)
+    assert readout.drive_step == pytest.approx(21.3e-6)
+    assert readout.drive_recovery == pytest.approx(153.5e-9)
 
 
 def test_comparator_that_errs_fails():
@@ -170,6 +188,17 @@ def test_negative_gm_fails():
         bench.corner_readout(dict(BLOCKS, gm_ms=-0.28), 27.0, {})
 
 
+def test_sink_without_current_fails():
+    with pytest.raises(bench.BenchError, match="sink_b_ma"):
+        bench.corner_readout(dict(BLOCKS, sink_b_ma=0.0), 27.0, {})
+
+
+@pytest.mark.parametrize("name, value", [("drive_step_us", -1.0), ("drive_recovery_ns", 0.0), ("gm_bias_gain", -0.4)])
+def test_sink_dynamics_of_the_wrong_sign_fail(name, value):
+    with pytest.raises(bench.BenchError, match=name):
+        bench.corner_readout(dict(BLOCKS, **{name: value}), 27.0, {})
+
+
 def test_whole_bench_with_a_stand_in(tmp_path, monkeypatch, capsys):
     lines = "".join(f"echo '{name} = {value}'\n" for name, value in BLOCKS.items())
     monkeypatch.setenv("PATH", stand_in(tmp_path, lines))
@@ -179,7 +208,8 @@ def test_whole_bench_with_a_stand_in(tmp_path, monkeypatch, capsys):
     bench.main(environ)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["gm_ms"]) == pytest.approx(0.28752)
-    assert printed["fall43_tick"] == "544" and printed["fall47_tick"] == "560"
+    assert printed["fall43_tick"] == "541" and printed["fall47_tick"] == "558"
+    assert float(printed["sink_d1_ma"]) == pytest.approx(2.5487)
     assert 0.2 < float(printed["resolution_mdeg"]) < 1.0
     assert 0 < float(printed["curve_error_deg"]) < 0.25
     for name in bench.DECKS:
