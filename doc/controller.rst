@@ -118,7 +118,7 @@ conversion at every OSR from 32 to 8192 on random decisions and random
 delays, and the OSR 16384 conversion on the decisions of the loop model
 (tests/cases/loop_decisions_16384.hex, written by tb/loop_decisions.py at 45
 degrees with the typical readout at 27 C). That conversion is asked for as
-2^15, and the bench checks n47 and done against the model's count (8337) and
+2^15, and the bench checks n47 and done against the model's count (7831) and
 the sense polarity of every counted period against the model's.
 
 .. list-table::

@@ -122,8 +122,8 @@ in signoff/pending until then.
      - Minor
      - The model prints the rounding of its computed delays.
      - The model bench prints each delay, its falling tick and its
-       rounding: -0.045 and -0.027 degrees at ticks 544 and 560, and
-       0.042 degrees of tracked phase (rounding_deg).
+       rounding: -0.104 and -0.059 degrees at ticks 541 and 558, and
+       0.084 degrees of tracked phase (rounding_deg), over the line.
    * - DR-13
      - 2 Rs of 3.6 kohm at 50 uA a device gives 12.3 to 12.7 nV/rtHz.
      - Minor

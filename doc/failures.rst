@@ -274,3 +274,32 @@ schematic runs.
    stopped with "timestep too small" at one of the lone blank edges within
    26 us, in both step sequences tried, so the shared edge stays. The
    residual skew is open and is seen only through the loop rows.
+
+6 Loop model
+============
+
+6.1 Sense heating taken as its mean square
+   The model heated each wire by the mean square of its two sense states,
+   on the grounds that sense alternates 15 times faster than the drive. The
+   wire's pole lies close enough to the sense clock that its rise ripples by
+   several tenths of a kelvin from slot to slot, and sense demodulates that
+   ripple, so the model read 0.45 degrees high against the loop runs of
+   commit 8451aef at tt. Each wire is now heated sample by sample and its
+   rise is carried from period to period, which also gives the history of
+   the polarity that the traces show (doc/run_record.rst, section 3.4).
+
+6.2 Code 32 taken as the nominal current
+   The model took each sink's current from its code with code 32 as
+   nominal, but the sinks draw 1.3 to 2.5 % more there over the corners,
+   and the trimmed codes 27 and 30 come out 2 % low in the model. The
+   currents now come from benches/sinks.spice at the corner.
+
+6.3 Bias currents that follow the drive
+   The model took every current as steady. While the drive is off the
+   drive sinks dump their current into vdda, and the harness's reference
+   mirror, with its input device on an ideal supply and its output device
+   on vdda, lowers the reference current by about 0.23 % with the 1 mV that
+   vdda sags. The sense currents, and Gm through its bias, follow, so the
+   residual baseline moves with the drive. The model now takes that step
+   from benches/sinks.spice, which copies the harness's supply. The harness
+   and the macro are unchanged, so the step stays in every loop run.

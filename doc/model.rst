@@ -12,27 +12,46 @@ phase-versus-frequency curve and the error terms of the tracked-phase
 budget.
 
 The bench wire follows R = R0 (1 + alpha (T_ambient + rise - 27 C)) with one
-thermal pole. Each wire carries the drive pulse and its sense current
-together, so the heating power is the slot mean of (I_drive + I_sense)^2 R.
-With I2R feedback the rise obeys a linear equation in each half period, and
-model/wire.py solves its periodic state exactly.
+thermal pole. Each wire's rise is solved in every sample from the current
+that it carries there: its drive pulse, its own baseline sink and sink A in
+the sense state that sends A through it. With I2R feedback the rise relaxes
+exponentially in each sample, and model/wire.py solves each sample exactly.
+The thermal pole lies near the fifteenth subharmonic of the sense clock, so
+the rise ripples by several tenths of a kelvin from slot to slot in step
+with the sense clock, and the sense clock demodulates that ripple along with
+the signal. A period starts from the rise that the previous one left. Where
+two periods of the same polarity follow each other, the last slot of the
+one and the first of the other heat the same wire, and at 45 degrees the
+second period's step of int_p - int_n falls by about a tenth of a count.
 
-The gm input is v(s1) - v(s2) from the sink currents (with their trim
-codes), the wire resistances, the bench's 0.5 ohm bonds and the rsil
-baseline resistors. The chopper multiplies the gm output current by sense
-and reference and is open for the two blanked ticks of every slot. Gm takes
-its drive-on value in the first half period and its drive-off value in the
-second. The integrator adds this charge from the strobe of the second period,
-and the comparator decides at tick 1347 against C_int times half its
-offset. The controller's rules are kept exactly: the first counted period
-takes the 43-degree reference, each reference flips its own sense polarity
-on every use, and the tracked phase is 43 + 4 n47 / N degrees.
+The gm input is v(s1) - v(s2) from the sink currents, the wire resistances,
+the bench's 0.5 ohm bonds and the rsil baseline resistors. The sink currents
+are measured at the corner through the loop bench's own reference mirror and
+supply. While the drive is off the drive sinks dump their current into vdda,
+whose 0.2 ohm source resistance then drops it by about 1 mV, and the bench's
+reference current follows vdda. Every bias current therefore falls by
+bias_step (about 0.23 %) for the drive-off half of each period: the sense
+currents scale by 1 + bias_step there, and Gm by 1 + gm_bias_gain times
+bias_step. Sink A moves each wire's lower end by about 56 mV at every sense
+edge. A drive sink that is on answers such a step with a current of
+drive_step per volt, which returns with the time constant drive_recovery
+(about 150 ns) and so outlasts the blank.
+
+The chopper multiplies the gm output current by sense and reference and is
+open for the two blanked ticks of every slot. Gm takes its drive-on value in
+the first half period and its drive-off value in the second. The integrator
+adds this charge from the strobe of the second period, each side moving by
+the charge over C_int, and the comparator decides at tick 1347 against C_int
+times half its offset. The controller's rules are kept exactly: the first
+counted period takes the 43-degree reference, each reference flips its own
+sense polarity on every use, and the tracked phase is 43 + 4 n47 / N
+degrees.
 
 A reference at phase phi is the square wave that nulls the loop's own
-demodulated charge for the bench wire at phi, with the ideal readout.
-Blanking moves this null by up to 0.1 degrees from the null of a plain
-square wave. The delays are then rounded to the 0.25-degree tick, as the
-controller takes them.
+demodulated charge for the bench wire at phi, with the ideal readout and the
+wires in the state that a loop settled on that reference leaves, which
+alternates the polarity. The delays are then rounded to the 0.25-degree
+tick, as the controller takes them.
 
 Noise is referred to the gm input: the gm's density from .noise at
 138.9 kHz (the mean square of its drive-on and drive-off values) and the
@@ -61,6 +80,9 @@ The decks and the figures that the model takes from them are listed below.
    * - benches/gm_dc.spice
      - gm_ms, gm_on_ms, gm_rout_mohm
      - Gm with drive off and on, gm output resistance
+   * - benches/gm_bias.spice
+     - gm_bias_gain
+     - relative change of Gm over that of its bias current
    * - benches/noise.spice
      - noise_off_nv, noise_on_nv
      - gm input noise at 138.9 kHz
@@ -70,6 +92,12 @@ The decks and the figures that the model takes from them are listed below.
    * - benches/model_parts.spice
      - rp_ohm, cint_pf
      - rsil baseline resistor and C_int at the corner
+   * - benches/sinks.spice
+     - sink_d1_ma to sink_c_ma, bias_step_ppm, drive_step_us,
+       drive_recovery_ns
+     - sink currents at the trim codes with the drive on, relative change
+       of sense current A with both drive sinks dumping into vdda, and D1's
+       current after a 56 mV step of its output
 
 The rsil and C_int sizes are read from cells/heiss_phase.spice and
 cells/integrator.spice, and the trim codes from benches/trim.spice.
@@ -106,12 +134,22 @@ tracked-phase figure uses the rounded delays unless it says otherwise.
      - Rounded less exact delay
    * - quantization_deg
      - Worst error over 32 periods, 44 to 46 degrees, exact delays, no other
-       error term
+       error term, every period from the wires' alternating starts
    * - rounding_deg
      - Worst long-run shift from the rounding, 43.5 to 46.5 degrees
    * - gm_step_deg
-     - Long-run shift at 45 degrees from the Gm change with the drive, times
-       the residual baseline
+     - Long-run shift at 45 degrees from the Gm change with the drive's
+       common mode, times the residual baseline
+   * - bias_step_deg
+     - Long-run shift at 45 degrees from the bias currents' drop while the
+       drive is off, through the sense currents and Gm
+   * - recovery_deg
+     - Long-run shift at 45 degrees from the drive sinks' recovery after
+       each sense edge
+   * - history_deg
+     - Worst shift of a conversion of 16384 periods, 43.5 to 46.5 degrees,
+       from the wires' rise carried from period to period, against every
+       period from the alternating starts
    * - comparator_deg
      - Shift over 32 periods from the comparator offset
    * - pairing_deg
@@ -121,20 +159,24 @@ tracked-phase figure uses the rounded delays unless it says otherwise.
      - Tracked phase per mV of OTA offset, from the leak through the gm
        output resistance only
    * - long_error_deg
-     - Worst long-run error, 43.5 to 46.5 degrees
+     - Worst error of a conversion of 16384 periods, 43.5 to 46.5 degrees
    * - swing_v
      - Peak integrator swing per side over 32 periods at 45 degrees
    * - baseline_mv, signal_mv, phase_slope_uv_per_deg
      - Sense-demodulated gm input: mean, fundamental and phase slope
    * - rise_mean_c, rise_ripple_c, thermal_noise_nv
      - Wire rise and the wires' and rsil's noise density
+   * - sink_d1_ma to sink_c_ma, bias_step_ppm, gm_bias_gain, drive_step_us,
+       drive_recovery_ns
+     - The block figures of benches/sinks.spice and benches/gm_bias.spice
 
 4 Results
 =========
 
 The figures below come from `signoff sim signoff/heiss_phase.toml model`
-at commit 2a8ab53, one run a corner on the schematic block netlists. Each
-run took about one minute.
+at commit abee64d, one run a corner on the schematic block netlists, with
+the trim codes of benches/trim.spice held at every corner. Each run took
+about two minutes.
 
 .. list-table::
    :header-rows: 1
@@ -145,82 +187,125 @@ run took about one minute.
      - ss_cold
      - ff_hot
    * - resolution_mdeg (row: 3, stretch 1.5)
-     - 0.472
-     - 0.519
-     - 0.438
+     - 0.457
+     - 0.512
+     - 0.411
    * - curve_error_deg (row: 0.25)
-     - 0.113
-     - 0.129
-     - 0.220
+     - 0.247
+     - 2.034
+     - 1.399
    * - curve_error_short_deg
-     - 0.175
-     - 0.232
-     - 0.435
+     - 0.271
+     - 2.081
+     - 1.345
    * - tracked_error_deg
-     - 0.125
      - 0.150
-     - 0.115
+     - 0.995
+     - 0.730
+   * - long_error_deg
+     - 0.131
+     - 1.000
+     - 0.655
    * - quantization_deg
-     - 0.085
-     - 0.085
-     - 0.085
+     - 0.095
+     - 0.095
+     - 0.105
    * - rounding_deg
-     - 0.042
-     - 0.042
-     - 0.042
+     - 0.084
+     - 0.084
+     - 0.084
+   * - history_deg
+     - 0.177
+     - 0.208
+     - 0.192
    * - gm_step_deg
+     - 0.000
+     - 0.022
+     - 0.051
+   * - bias_step_deg
      - 0.002
-     - 0.020
-     - 0.059
+     - 0.818
+     - 0.614
+   * - recovery_deg
+     - 0.100
+     - 0.073
+     - 0.139
    * - comparator_deg
-     - 0.0015
-     - 0.0019
-     - 0.0012
+     - 0.0021
+     - 0.0028
+     - 0.0016
    * - pairing_deg
      - 0.004
      - 0.004
      - 0.004
    * - ota_leak_mdeg_per_mv
-     - 0.081
-     - 0.115
-     - 0.075
+     - 0.078
+     - 0.116
+     - 0.070
    * - swing_v
-     - 0.065
-     - 0.644
-     - 1.050
+     - 0.017
+     - 0.468
+     - 0.684
    * - baseline_mv
-     - -0.67
-     - 8.42
-     - -12.77
+     - -0.01
+     - 9.01
+     - -12.17
    * - signal_mv
-     - 1.131
-     - 0.918
-     - 1.394
+     - 1.137
+     - 0.897
+     - 1.435
    * - phase_slope_uv_per_deg
-     - 11.56
-     - 9.38
-     - 14.26
+     - 11.93
+     - 9.32
+     - 15.19
+   * - rise_mean_c, rise_ripple_c
+     - 6.47, 10.81
+     - 5.19, 8.66
+     - 8.07, 13.47
+   * - sink_d1_ma, sink_a_ma
+     - 2.4977, 0.4998
+     - 2.4825, 0.4967
+     - 2.5117, 0.5027
+   * - bias_step_ppm
+     - -2257
+     - -2406
+     - -2081
+   * - gm_bias_gain
+     - 0.426
+     - 0.398
+     - 0.461
+   * - drive_step_us, drive_recovery_ns
+     - 20.8, 154
+     - 21.0, 143
+     - 19.9, 171
 
-The delays are the same at every corner, 46.045 and 50.027 degrees, at
-falling ticks 544 and 560. The controller's defaults in the co-simulation
-wrapper are ticks 541 and 559, which the model reads 0.47 degrees high at
-45 degrees in a long conversion and 0.5 degrees high over 32 periods at tt.
+The delays are the same at every corner, 45.354 and 49.559 degrees, at
+falling ticks 541 and 558. Their rounding, -0.104 and -0.059 degrees, moves
+the long-run phase by up to 0.084 degrees, over the 0.05 degrees of its
+budget line. The controller's defaults in the co-simulation wrapper are
+ticks 541 and 559.
+
+The curve misses its row at ss_cold and ff_hot. The trim codes leave a
+baseline of +9.0 mV at ss_cold and -12.2 mV at ff_hot, and with the drive
+off every sense current falls by bias_step, so the baseline moves with the
+drive by about 20 to 30 uV. That is a drive-synchronous signal, worth 0.6 to
+0.9 degrees at 45 degrees and 1.3 to 1.6 degrees towards twice the pole.
+It comes from the drive sinks' dump into vdda and the bench's reference,
+which follows vdda (doc/run_record.rst, section 3.4).
 
 5 Limits
 ========
 
 The model leaves out the finite OTA gain, the gm nonlinearity, the charge
 that blank moves with the OTA offset (the offset_pump row covers it), the
-skew between sink steering and chopper, and the noise of the drive and
-sense sinks. The mismatch of pairing_deg is the design review's case, not a
-Monte Carlo draw.
+skew between sink steering and chopper, the drive sinks' own transient at
+the drive edges, the heating by the drive sinks' recovery current, and the
+noise of the drive and sense sinks. The mismatch of pairing_deg is the
+design review's case, not a Monte Carlo draw.
 
-The 32-period curve misses 0.25 degrees at ff_hot near twice the pole. Above
-a delay of 64.25 degrees the reference rises after the strobe at tick 1347,
-so the two references differ in the ticks after the strobe, and the residual
-baseline of -12.8 mV enters each window that follows a change of reference.
-A conversion of 16384 periods averages it out.
-
-The integrator swing of 1.05 V per side at ff_hot comes from 611 closed
-ticks between the strobe at tick 1347 and the falling edge at tick 544,
-against the 565 ticks of the earlier strobe at tick 1416.
+Against whole-macro decks of commit 8451aef at the three corners
+(doc/run_record.rst, section 3.4) the model's front end agrees with the
+transistors' v(s1) - v(s2) to 0.05 to 0.24 mV of int_p - int_n a period.
+The gm, chopper and integrator put 0.02 to 0.78 mV a period more on the
+integrator than Gm from gm_dc times that input, which the model does not
+hold; in open slots their effective Gm lies 0.3 to 0.9 % above gm_dc's.

@@ -197,6 +197,162 @@ step the new circuit stopped at tt 1.1 us after power-down release, at the
 gm's turn-on, in all three runs of make loop; with 100 ns a 40 us window of
 the loop deck ran through. The loop runs of b0e8497 are recorded below.
 
+3.4 The loop model against the runs of 8451aef
+-----------------------------------------------
+
+``python3 -m model.replay`` at commit 7ca93c9 replays the decisions of each
+run of section 3.2 through the loop model, with every sink at code 32,
+C_int of 170 pF scaled by the corner's measured cmim, and the reference
+edges at ticks 541 and 559. It takes s43 and s47 as the traces give them,
+from one strobe to the next after each decision. The block figures at code
+32 come from signoff sim of benches/gm_dc.spice, model_parts.spice,
+sinks.spice and gm_bias.spice at each corner, on the schematic blocks of
+8451aef, in a copy of the configuration under build/. The table compares the
+transistor runs with the model of commit 2c09bbe (one period with the
+wires' mean-square heating, the same for both polarities) and with the
+model of 7ca93c9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Transistors: s43, s47 (mV), estimate
+     - Model of 2c09bbe
+     - Model of 7ca93c9, replayed
+   * - tt, 45 deg
+     - +9.36, -9.22, 45.02 deg
+     - +11.72, -7.24, 45.47 deg
+     - +8.27, -10.20, 44.79 deg
+   * - tt, 44 deg
+     - +6.19, -14.73, 44.18 deg
+     - +7.65, -11.64, 44.59 deg
+     - +5.08, -15.71, 43.98 deg
+   * - tt, 46 deg
+     - +13.36, -4.24, 46.04 deg
+     - +15.64, -2.98, 46.36 deg
+     - +12.28, -5.21, 45.81 deg
+   * - ss_cold, 45 deg
+     - +10.52, -4.41, 45.82 deg
+     - +9.28, -5.64, 45.49 deg
+     - +9.71, -5.18, 45.61 deg
+   * - ff_hot, 45 deg
+     - +10.43, -16.27, 44.56 deg
+     - +14.55, -9.41, 45.43 deg
+     - +9.43, -17.00, 44.43 deg
+
+Four causes were found and are now in the model. The estimates at 45
+degrees move as follows when they are added one at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Commit 2c09bbe
+     - 45.47 deg
+     - 45.49 deg
+     - 45.43 deg
+   * - Rise of every sample, carried across periods, sinks at nominal
+     - 44.71 deg
+     - 44.83 deg
+     - 44.85 deg
+   * - Sink currents measured at code 32
+     - 44.74 deg
+     - 44.85 deg
+     - 44.88 deg
+   * - Bias currents lower with the drive off
+     - 44.69 deg
+     - 45.54 deg
+     - 44.30 deg
+   * - Drive sinks' recovery after each sense edge
+     - 44.79 deg
+     - 45.61 deg
+     - 44.43 deg
+   * - Transistors
+     - 45.02 deg
+     - 45.82 deg
+     - 44.56 deg
+
+The first cause is the heating by the sense current. The old model heated
+each wire by the mean square of its two sense states, but the wire's pole
+lies near the fifteenth subharmonic of the sense clock, so its rise ripples
+by several tenths of a kelvin from slot to slot in step with sense, and
+sense demodulates the ripple. The ripple also depends on the previous
+period: where two periods of the same polarity follow each other, the last
+slot of one and the first of the other heat the same wire. The traces show
+that pattern. At 44 degrees the steps under the 47-degree reference
+alternate between -15.38 and -13.64 mV, and the 43-degree step after the
+second is 4.53 mV against 6.55 mV elsewhere. The model gives -16.36 and
+-14.62 mV, and 3.42 against 5.44 mV: the same differences of 1.74 and
+2.02 mV, on an offset of about 1 mV a period that the end of this section
+takes up.
+
+The second is the sink current. The old model took code 32 as each sink's
+nominal current, but the sinks draw 2.5485 and 0.50999 mA there at tt, 1.3
+to 2.5 % above nominal over the corners.
+
+The third comes from the bench and is the cause of the corner errors. With
+the drive off the drive sinks dump 5.1 mA into vdda, which sags by 1.0 mV
+through the harness's 0.2 ohm. The harness's reference mirror has its input
+device on an ideal supply and its output device on vdda, so the reference
+current, and with it every sink and bias current, falls by 0.21 to 0.25 %
+for the drive-off half of every period: -2303, -2455 and -2124 ppm at tt,
+ss_cold and ff_hot in benches/sinks.spice, which copies that supply. The
+residual baseline of the untrimmed sinks then moves with the drive by
+0.25 % of itself, a drive-synchronous signal of 21 uV at ss_cold and
+-32 uV at ff_hot, against a phase slope of 9 to 14 uV per degree. Gm falls
+as well, by 0.40 to 0.46 times the bias change.
+
+The fourth is in the drive sinks. Sink A moves each wire's lower end by
+about 56 mV at every sense edge, and a drive sink that is on answers with
+about 1 uA that returns with a time constant of 143 to 171 ns, longer than
+the 150 ns blank.
+
+Whole-macro decks of 8451aef with all five sinks at code 32 and the loop
+decks' settings (100 ns maximum step, xtrtol 20) ran from power-down release
+to the second strobe at each corner, 807 to 942 s of CPU each, and saved the
+wires, the gm input, the chopper gates and the integrator. Their states at
+the first two strobes at tt, 9.885 and -0.861 mV, repeat those of the tight
+run of section 4. The table gives the step from the first strobe to the
+second, in mV of int_p - int_n, in the transistors, from Gm of gm_dc (with
+the bias step) times the transistors' own v(s1) - v(s2), and in the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, window
+     - Transistors
+     - Gm times the transistors' input
+     - Model
+   * - tt, 47 deg reference, polarity +1
+     - -10.743
+     - -11.370
+     - -11.472
+   * - ss_cold, 43 deg reference, polarity -1
+     - +11.053
+     - +10.277
+     - +10.227
+   * - ff_hot, 47 deg reference, polarity +1
+     - -18.199
+     - -18.223
+     - -18.460
+
+The model's front end agrees with the transistors' input to 0.05 to 0.24 mV
+a period, and in the slots its wire rise lies within 0.006 C of theirs.
+What remains is the gm, chopper and integrator, which put 0.63, 0.78 and
+0.02 mV a period more on the integrator than Gm times their input. In open
+slots their effective Gm lies 0.3 to 0.9 % above that of gm_dc, and at tt
+the difference collects in the slots after each drive edge. Its mechanism is
+not found. The loop runs of section 3.2 ran at a 1 us maximum step, which
+adds about 0.26 mV a period at tt (section 4). Together these leave the
+model 0.13 to 0.23 degrees below the transistor estimates of the table.
+
+With the changes the model's own null delays lie at 45.354 and 49.559
+degrees, at ticks 541 and 558; the controller's defaults stay at 541 and
+559.
+
 4 Settings against a tight run
 ==============================
 

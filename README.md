@@ -51,9 +51,9 @@ are listed in signoff/pending with their reasons.
 | cmfb_phase_margin | >= 45 deg | 66.5 deg | 59.0 deg | 75.3 deg | stability, schematic |
 | cm_settling | <= 50 us | 32.1 us | 34.6 us | 30.5 us | stability, schematic |
 | bias_startup | <= 100 us | 9.91 us | 9.86 us | 9.85 us | startup, schematic (the supply ramp itself is 10 us) |
-| resolution | <= 3 mdeg | 0.472 mdeg | 0.519 mdeg | 0.438 mdeg | model, on schematic block figures (commit 2a8ab53), .noise estimate |
-| resolution_stretch | <= 1.5 mdeg | 0.472 mdeg | 0.519 mdeg | 0.438 mdeg | model (stretch) |
-| model_curve | <= 0.25 deg | 0.113 deg | 0.129 deg | 0.220 deg | model, OSR 16384 (commit 2a8ab53) |
+| resolution | <= 3 mdeg | 0.457 mdeg | 0.512 mdeg | 0.411 mdeg | model, on schematic block figures (commit abee64d), .noise estimate |
+| resolution_stretch | <= 1.5 mdeg | 0.457 mdeg | 0.512 mdeg | 0.411 mdeg | model (stretch) |
+| model_curve | <= 0.25 deg | 0.247 deg | 2.03 deg | 1.40 deg | model, OSR 16384 (commit abee64d); missed at ss_cold and ff_hot |
 | model_agreement | <= 0.15 deg | not built | | | agreement |
 | logic_bench | 0 failures | 0 | | | logic, Icarus |
 | logic_reset | 0 unknown outputs | 0 | | | logic, Icarus |
@@ -81,12 +81,17 @@ and supply figures with heating wires (above); the loop runs and the
 accuracy check must be repeated.
 
 The loop model (doc/model.rst) runs its own block decks at each corner in
-about a minute. It places the reference edges at ticks 544 and 560, where
-the loop decks' controller takes 541 and 559; with those ticks the model
-reads 0.5 degrees high at 45 degrees over 32 periods at tt. It also puts the
-integrator swing at ff_hot at 1.05 V per side, over the 0.9 V of the swing
-rows, because the strobe at tick 1347 lengthens the ramp to the reference's
-falling edge.
+about two minutes. It heats each wire by the current of every sample and
+carries the wires' rise from period to period, and it takes the sink
+currents, the drop of every bias current while the drive is off and the
+drive sinks' recovery after each sense edge from decks at the corner. It
+places the reference edges at ticks 541 and 558, where the loop decks'
+controller takes 541 and 559. Replayed on the decisions of the five loop
+runs of commit 8451aef it reads 0.13 to 0.23 degrees below the transistors'
+estimates (doc/run_record.rst, section 3.4). Its curve misses the 0.25
+degree row at ss_cold and ff_hot because the bench's reference current
+falls by about 0.23 % while the drive sinks dump their current into vdda,
+which moves the untrimmed residual baseline with the drive.
 
 The sink trim codes in benches/trim.spice were searched at tt on the
 schematic by the trim bench (commit a52b850): D1, D2 and A at code 27, B and
