@@ -170,8 +170,10 @@ class FrontEnd:
     def start_slopes(self, polarity):
         """Change of the gm input per kelvin of each wire's starting rise."""
         per_kelvin = wire.R0 * wire.ALPHA
-        return (-per_kelvin * self.response1[polarity].mean_slope * (self.current1[polarity] + self.recovery1[polarity]),
-                per_kelvin * self.response2[polarity].mean_slope * (self.current2[polarity] + self.recovery2[polarity]))
+        wire1 = self.current1[polarity] + self.recovery1[polarity]
+        wire2 = self.current2[polarity] + self.recovery2[polarity]
+        return (-per_kelvin * self.response1[polarity].mean_slope * wire1,
+                per_kelvin * self.response2[polarity].mean_slope * wire2)
 
     def end(self, polarity, start1, start2):
         """Rise of both wires at the end of a period, from their starts."""
