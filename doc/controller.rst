@@ -161,4 +161,7 @@ the test suite fails if an edge moves.
 decisions at the controller's own 1440-tick period, outside CI. At commit
 31a6de7 it read n47 = 8337 against the model's 8337, with no failure and no
 unknown output, in about 8 minutes of one core on a shared machine. `make
-logic` took 36 s at the same commit.
+logic` took 36 s at the same commit. With the decisions of the model of
+commit 8ab49bb it read n47 = 7831 against the model's 7831, with no failure
+and no unknown output, in 10 minutes of one core on a shared machine, and
+`make logic` took 47 s.
