@@ -118,7 +118,7 @@ conversion at every OSR from 32 to 8192 on random decisions and random
 delays, and the OSR 16384 conversion on the decisions of the loop model
 (tests/cases/loop_decisions_16384.hex, written by tb/loop_decisions.py at 45
 degrees with the typical readout at 27 C). That conversion is asked for as
-2^15, and the bench checks n47 and done against the model's count (8337) and
+2^15, and the bench checks n47 and done against the model's count (7831) and
 the sense polarity of every counted period against the model's.
 
 .. list-table::
@@ -161,4 +161,7 @@ the test suite fails if an edge moves.
 decisions at the controller's own 1440-tick period, outside CI. At commit
 31a6de7 it read n47 = 8337 against the model's 8337, with no failure and no
 unknown output, in about 8 minutes of one core on a shared machine. `make
-logic` took 36 s at the same commit.
+logic` took 36 s at the same commit. With the decisions of the model of
+commit 8ab49bb it read n47 = 7831 against the model's 7831, with no failure
+and no unknown output, in 10 minutes of one core on a shared machine, and
+`make logic` took 47 s.
