@@ -45,8 +45,10 @@ Rb2  hw2   pad2 0.5
 * ----------------------------------------------------------------------------
 
 * Only the output device hangs on vdda; its current stops when the macro
-* opens iref in power-down.
-Vref_sup  ref_sup 0  {vdd}
+* opens iref in power-down. The input side follows vdda without drawing from
+* it: on a fixed supply, the 1 mV that the drive sinks' 5 mA pull vdda down
+* through Rdda stepped the reference, and every bias, by 0.23 % with the drive.
+Eref_sup  ref_sup 0  vdda 0  1
 Iref_in   ref_gate 0  10u
 XMref_in  ref_gate ref_gate ref_sup ref_sup sg13_hv_pmos w=4u l=4u as=2p ad=2p ps=9u pd=9u
 XMref_out iref_pin ref_gate vdda vdda sg13_hv_pmos w=4u l=4u as=2p ad=2p ps=9u pd=9u
