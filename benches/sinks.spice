@@ -5,7 +5,7 @@ sinks: sink currents at the trim codes, on the loop bench's supply and reference
 
 * The model bench sets code_d1 to code_c from benches/trim.spice before this
 * deck. Supply and reference are those of benches/harness.spice: vdda through
-* 0.2 ohm, and the reference mirror's input device on its own ideal supply.
+* 0.2 ohm, and the reference mirror's input device on a copy of vdda.
 
 .param ondrive = 1
 .param tick    = {1 / 13.3344e6}
@@ -14,7 +14,7 @@ sinks: sink currents at the trim codes, on the loop bench's supply and reference
 
 Vdda_src  vdda_src  0  {vdd}
 Rdda      vdda_src  vdda  0.2
-Vref_sup  ref_sup   0  {vdd}
+Eref_sup  ref_sup   0  vdda 0  1
 Iref_in   ref_gate  0  10u
 XMref_in  ref_gate ref_gate ref_sup ref_sup sg13_hv_pmos w=4u l=4u as=2p ad=2p ps=9u pd=9u
 XMref_out iref     ref_gate vdda    vdda    sg13_hv_pmos w=4u l=4u as=2p ad=2p ps=9u pd=9u
