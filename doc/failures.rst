@@ -312,5 +312,10 @@ schematic runs.
    on vdda, lowers the reference current by about 0.23 % with the 1 mV that
    vdda sags. The sense currents, and Gm through its bias, follow, so the
    residual baseline moves with the drive. The model now takes that step
-   from benches/sinks.spice, which copies the harness's supply. The harness
-   and the macro are unchanged, so the step stays in every loop run.
+   from benches/sinks.spice, which copies the harness's supply. The step
+   was the bench's, not the macro's: a reference drawn from a supply that
+   does not sag with vdda. From commit 4e4171b on, the mirror's input side in
+   the harness and in benches/sinks.spice follows vdda, the model bench reads
+   a step of about -14 ppm instead of -2257 ppm, and model_curve at ss_cold
+   and ff_hot falls from 2.03 and 1.40 to 0.26 degrees. The loop runs of
+   section 3 of the run record were made before it.
