@@ -187,15 +187,74 @@ ff_hot int_p ran from 0.67 to 2.09 V and int_n from 1.52 to 2.94 V around
 on a lone chop edge at the 47-degree reference, where the short's NAND
 stack reached -0.68 V (doc/failures.rst 4.13).
 
-3.3 Later commits
------------------
+3.3 Commit dab58f2, C_int 250 pF and a 100 ns maximum step
+---------------------------------------------------------
 
-Commit 1cf18b0 and the commits after it changed C_int to 250 pF, loaded the
-chopper's stack nodes, took the sink codes from the trim search, and (commit
-b0e8497) cut the long decks' maximum step to 100 ns. With a 1 us maximum
-step the new circuit stopped at tt 1.1 us after power-down release, at the
-gm's turn-on, in all three runs of make loop; with 100 ns a 40 us window of
-the loop deck ran through. The loop runs of b0e8497 are recorded below.
+Commits 1cf18b0 to dab58f2 changed C_int to 250 pF, loaded the chopper's
+stack nodes with pMOS gates, took the sink codes from the trim search and
+cut the long decks' maximum step to 100 ns. With a 1 us maximum step the
+new circuit stopped at tt 1.1 us after power-down release, at the gm's
+turn-on, in all three runs of make loop (commit 7d2006d); with 100 ns a
+40 us window of the loop deck ran through. The bench reference still drew
+its input side from a fixed supply in these runs (doc/failures.rst 6.3).
+make loop and signoff sim of the loop bench at ss_cold and ff_hot ran
+dab58f2, five runs beside CI and block benches, ten to fourteen processes
+on eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Stopped at
+     - Decisions
+     - s43, s47 (mV)
+     - Estimate
+   * - tt, 44 deg
+     - 1.869 ms, period 17, slot boundary (tick 384)
+     - 15
+     - +3.85, -9.38
+     - 44.16 deg
+   * - tt, 46 deg
+     - 1.113 ms, period 10, slot boundary (tick 384)
+     - 8
+     - +9.77, -3.04
+     - 46.05 deg
+   * - ff_hot, 45 deg
+     - 1.513 ms, period 13, blank falling edge (tick 1394)
+     - 12
+     - +5.93, -11.13
+     - 44.39 deg
+   * - tt, 45 deg
+     - ran to its end, 3.678 ms
+     - 32
+     - +6.48, -6.38
+     - n47 = 16, 45.00 deg, phase_error 0.000 deg
+   * - ss_cold, 45 deg
+     - ran to its end, 3.678 ms
+     - 32
+     - +6.63, -2.66
+     - n47 = 22, 45.75 deg, phase_error 0.75 deg
+
+The tt and ss_cold runs are the first whole-macro loop runs with heating
+wires to reach their end: 349,130 and 360,760 time points, 1,281,783 and
+1,340,239 iterations, and ngspice reported 7,466 and 7,840 s of transient
+analysis time, about 215 s a period on the loaded machine. At tt the loop
+alternated its references from the third counted period on and read
+exactly 45 degrees; the deck printed a swing of 0.196 and 0.186 V per side.
+At ss_cold it read 45.75 degrees, 0.75 degrees high, with a swing of 0.50
+and 0.49 V; the model puts most of that error on the bench reference's
+drive-synchronous step, which commit 4e4171b removed after these runs
+(doc/failures.rst 6.3). doc/loop_tt.png, drawn by doc/plot_loop.py from the
+tt run's trace, shows the integrator outputs and the 32 decisions.
+
+With C_int of 250 pF the swing at ff_hot over its 12 decisions was 0.73 V
+per side (int_p 1.09 to 2.03 V, int_n 1.58 to 2.53 V around 1.8 V), inside
+the 0.9 V of the swing rows. The three stopped runs cost about 10,200 time
+points and 7.4 Newton iterations a point, and ngspice reported 440 to
+470 s of transient analysis time a period on the loaded machine. Four of
+the seven stops of sections 3.2 and 3.3 fell at slot boundaries or blank
+edges, two at the 47-degree reference edge and one at the strobe, so the
+loop deck still stops at a place that its step sequence decides.
 
 3.4 The loop model against the runs of 8451aef
 -----------------------------------------------
@@ -402,11 +461,18 @@ more time points than the 1 us step.
 5 CI time
 =========
 
-.ci/run at commit 6a23cdd, in a fresh clone with a copy of shared/ beside it
-and an empty HOME, took 22.5 minutes on this machine while the three loop
-runs of section 3 ran beside it; its spec check took 1,337 s and ended
-SIGNOFF OPEN. The 13 loop runs stop at their 5-minute limit; the wake-up
-and supply runs, about 16 minutes each there, set the length.
+.ci/run at commit 65bb8dc, in a fresh clone with a copy of shared/ beside
+it and an empty HOME, took 39.8 minutes on this machine (200 minutes of
+user CPU) while two loop runs of section 3.3 ran beside it. It draws the
+chopper and signs it off (SIGNOFF PASS), then runs the whole-macro
+configuration, whose spec check took 2,251 s and ended SIGNOFF OPEN with
+three planted faults caught. The 13 loop runs stop at their 5-minute limit
+(the 44-degree one stopped with "timestep too small" 18.5 us in); the
+stability runs, with their kick at 122 us, and the offset pump runs, now
+over five periods, set the length. The wake-up and supply runs reached
+their end at every corner in 39,766 to 41,407 time points and 146,609 to
+153,330 iterations, and ngspice reported 1,041 to 1,105 s of transient
+analysis time for each.
 
 6 Trim search
 =============

@@ -33,70 +33,65 @@ paper 19.8).
 ## 2 Results
 
 The table lists every row of the specification and the project's own rows
-with the figures of the CI run of commit 6a23cdd (`signoff run`, schematic
-netlists, no layout drawn yet, one ngspice thread a run). Rows marked pending
-are listed in signoff/pending with their reasons.
+with the figures of the CI run of commit 65bb8dc (`.ci/run` in a fresh
+clone, 39.8 minutes, `signoff run` ending SIGNOFF OPEN for heiss_phase and
+SIGNOFF PASS for chopper; schematic netlists, one ngspice thread a run).
+Rows marked pending are listed in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
-| phase_error | <= 0.25 deg | pending (1.75 deg outside CI with a faulty bench wire) | pending | pending | loop, schematic (about 95 minutes a run, stopped in CI) |
-| phase_track (44, 46 deg) | <= 0.25 deg | pending (2.75 deg at 44 outside CI with a faulty bench wire) | | | loop, schematic |
+| phase_error | <= 0.25 deg | pending (0.000 deg outside CI) | pending (0.75 deg outside CI) | pending | loop, schematic; outside CI at commit dab58f2 (doc/run_record.rst, section 3.3) |
+| phase_track (44, 46 deg) | <= 0.25 deg | pending | | | loop, schematic; both runs outside CI stopped before their end |
 | phase_error_mismatch (8 samples, 3.0 V) | <= 0.25 deg | pending | | | loop, schematic |
-| wakeup | <= 500 us | 317.5 us | 317.5 us | 377.2 us | wakeup, schematic (the same in the CI run of 33b4aec) |
+| wakeup | <= 500 us | 317.5 us | 317.5 us | 317.5 us | wakeup, schematic |
 | pd_current | <= 2 uA | | | 0.0158 uA | pd, schematic |
-| supply_current | <= 500 uA | 338.3 uA (CI run of 33b4aec, mended wire) | | | supply, schematic |
+| supply_current | <= 500 uA | 351.5 uA | | | supply, schematic |
 | gm_noise | <= 12 nV/rtHz | 10.13 | 9.05 | 11.65 | noise, schematic, .noise estimate |
 | drive_regulation (30 samples, code 0) | <= 1 % | | 0.00083 to 0.00091 % | | drive, schematic |
-| ota_phase_margin | >= 60 deg | 91.8 deg | 91.7 deg | 92.0 deg | stability, schematic |
-| cmfb_phase_margin | >= 45 deg | 66.5 deg | 59.0 deg | 75.3 deg | stability, schematic |
-| cm_settling | <= 50 us | 32.1 us | 34.6 us | 30.5 us | stability, schematic |
+| ota_phase_margin | >= 60 deg | 91.4 deg | 91.3 deg | 91.5 deg | stability, schematic |
+| cmfb_phase_margin | >= 45 deg | 72.5 deg | 65.3 deg | 79.9 deg | stability, schematic |
+| cm_settling | <= 50 us | 36.8 us | 38.8 us | 35.7 us | stability, schematic |
 | bias_startup | <= 100 us | 9.91 us | 9.86 us | 9.85 us | startup, schematic (the supply ramp itself is 10 us) |
-| resolution | <= 3 mdeg | 0.457 mdeg | 0.512 mdeg | 0.411 mdeg | model, on schematic block figures (commit abee64d), .noise estimate |
-| resolution_stretch | <= 1.5 mdeg | 0.457 mdeg | 0.512 mdeg | 0.411 mdeg | model (stretch) |
-| model_curve | <= 0.25 deg | 0.247 deg | 2.03 deg | 1.40 deg | model, OSR 16384 (commit abee64d); missed at ss_cold and ff_hot |
+| resolution | <= 3 mdeg | 0.457 mdeg | 0.511 mdeg | 0.417 mdeg | model, on schematic block figures, .noise estimate |
+| resolution_stretch | <= 1.5 mdeg | 0.457 mdeg | 0.511 mdeg | 0.417 mdeg | model (stretch) |
+| model_curve | <= 0.25 deg | 0.244 deg | 0.256 deg | 0.259 deg | model, OSR 16384; missed at ss_cold and ff_hot |
 | model_agreement | <= 0.15 deg | not built | | | agreement |
 | logic_bench | 0 failures | 0 | | | logic, Icarus |
 | logic_reset | 0 unknown outputs | 0 | | | logic, Icarus |
-| flow_violations, setup_slack, hold_slack | 0, >= 0 ns, >= 0 ns | 0, 56.103 ns (slow), 0.096 ns (fast) | | | flow, make flow at commit 452e913, not a CI run (section 4) |
+| flow_violations, setup_slack, hold_slack | 0, >= 0 ns, >= 0 ns | 0, 56.122 ns (slow), 0.108 ns (fast) | | | flow, OpenROAD |
 | gm_delta (project) | <= 100 ppm | 159 ppm | 89 ppm | 258 ppm | gm_dc, schematic; missed |
-| gm_rout (project) | >= 100 Mohm | 1860 | 1510 | 1768 | gm_dc, schematic |
+| gm_rout (project) | >= 100 Mohm | 1860 | 1509 | 1768 | gm_dc, schematic |
 | sense_rout (project) | >= 10 Mohm | 47.3 | 47.6 | 43.4 | sink_rout, schematic |
-| ota_offset_pump (project) | <= 8 mdeg/mV | 4.21 | 4.67 | 4.08 | offset_pump, schematic |
+| ota_offset_pump (project) | <= 8 mdeg/mV | 4.26 | 5.15 | 4.16 | offset_pump, schematic |
 | cosim_latency (project) | 0 | 0 | | | latency, controller and bridges only |
-| booster_phase_margin_int (project) | >= 45 deg | 82.6 deg | 83.2 deg | 82.0 deg | stability, schematic (signoff sim at commit c236802, both sides) |
-| booster_phase_margin_blank (project) | >= 45 deg | 81.9 deg | 82.6 deg | 81.2 deg | stability, schematic (signoff sim at commit c236802, both sides) |
-| integrator_swing_p, _n (project) | <= 0.9 V | pending | pending | pending | loop, schematic |
+| booster_phase_margin_int (project) | >= 45 deg | 82.6 deg | 83.2 deg | 82.0 deg | stability, schematic |
+| booster_phase_margin_blank (project) | >= 45 deg | 81.9 deg | 82.6 deg | 81.2 deg | stability, schematic |
+| integrator_swing_p, _n (project) | <= 0.9 V | pending (0.196, 0.186 V outside CI) | pending (0.50, 0.49 V outside CI) | pending (0.73 V over 12 decisions) | loop, schematic |
+| chopper_ron (chopper, drawn) | <= 10 kohm | 3.79 | 5.04 | 3.05 | chopper_ron, extracted (signoff/chopper.toml, DRC and LVS clean) |
 
-The wake-up decks and the supply deck run the whole macro to their end at
-every corner they are judged at, about 37,000 time points for 420 to 434 us.
-The loop deck does not: at about 180 s of CPU per drive period a loop run
-takes about 95 minutes, four times the budget, so its rows stay pending
-(doc/run_record.rst). Outside CI, make loop at tt ran the 45 and 44-degree
-cases to their end: both read n47 = 30 of 32, 46.75 degrees, so phase_error
-is 1.75 and 2.75 degrees, missed; the 46-degree run stopped after 25
-periods. The cause was the bench wire model, whose rise limit read 0 and
-left the wires without a thermal signal, so the loop stayed on the
-47-degree reference (doc/loop_tt_46.png). It is mended in commit 33b4aec, whose CI run repeated the wake-up
-and supply figures with heating wires (above); the loop runs and the
-accuracy check must be repeated.
+The wake-up and supply decks run the whole macro to their end at every
+corner they are judged at, about 40,000 time points for 420 to 434 us. The
+loop deck costs about 10,000 time points a drive period at a 100 ns
+maximum step, about 215 s of CPU a period on a loaded machine and two hours
+a run, so its rows stay pending in CI, where it stops at 5 minutes. Outside
+CI, at commit dab58f2 (doc/run_record.rst, section 3.3), the 45-degree run
+at tt reached its end and read n47 = 16 of 32, exactly 45 degrees, and the
+ss_cold run read 45.75 degrees. The tt runs at 44 and 46 degrees and the
+ff_hot run stopped with "timestep too small" after 17, 10 and 13 periods,
+at points that the step sequence decides; their partial traces estimate
+44.16, 46.05 and 44.39 degrees. doc/loop_tt.png shows the integrator
+outputs and the decisions of the 45-degree run at tt.
 
-The loop model (doc/model.rst) runs its own block decks at each corner in
-about two minutes. It heats each wire by the current of every sample and
-carries the wires' rise from period to period, and it takes the sink
-currents, the drop of every bias current while the drive is off and the
-drive sinks' recovery after each sense edge from decks at the corner. It
-places the reference edges at ticks 541 and 558, where the loop decks'
-controller takes 541 and 559. Replayed on the decisions of the five loop
-runs of commit 8451aef it reads 0.13 to 0.23 degrees below the transistors'
-estimates (doc/run_record.rst, section 3.4). Its curve misses the 0.25
-degree row at ss_cold and ff_hot because the bench's reference current
-falls by about 0.23 % while the drive sinks dump their current into vdda,
-which moves the untrimmed residual baseline with the drive.
+The loop model (doc/model.rst) replays those runs within 0.13 to 0.23
+degrees and found that the bench reference stepped every bias by 0.23 %
+with the drive, which moved the residual baseline at the corners; the bench
+reference now follows vdda (commit 4e4171b, after the loop runs). It places
+the reference edges at ticks 541 and 558, where the loop decks' controller
+takes 541 and 559.
 
 The sink trim codes in benches/trim.spice were searched at tt on the
 schematic by the trim bench (commit a52b850): D1, D2 and A at code 27, B and
-C at 30, which leave 0.0053 mV of demodulated baseline at the gm input. The
-whole-macro figures above were made before, with every sink at code 32.
+C at 30, which leave 0.0053 mV of demodulated baseline at the gm input.
 
 ## 3 Sign-off
 
@@ -125,7 +120,7 @@ make layout_chopper_png  # doc/layout_chopper.png from that GDS
 make datasheet_plots  # the datasheet's model curve and gm noise plots at tt
 ```
 
-`make loop` runs the whole macro for 34 drive periods, about 95 minutes of
+`make loop` runs the whole macro for 34 drive periods, about two hours of
 CPU a run at tt on one thread (doc/run_record.rst), from a copy of the
 configuration with a 10-hour limit, since the configuration itself stops the
 loop after 5 minutes in CI. `python3 doc/plot_loop.py RUN_FOLDER` then draws
@@ -180,7 +175,6 @@ simulates the chopper's schematic.
 codes again and rewrites benches/trim.spice, in about 9 minutes of CPU. No
 row names the trim bench, so CI does not run it.
 
-`.ci/run` installs the Python packages and runs `make test`.
 
 ## 5 Layout of the repository
 
