@@ -217,10 +217,11 @@ names its bench and its run as the README and the run record give them. A
 corner left blank is one at which the row is not judged. Rows marked pending
 are listed in signoff/pending with their reasons, which are repeated here.
 
-Every run named in this section predates commit 1cf18b0, which raised C_int
-from 170 to 250 pF a side and loaded the chopper's stack nodes. The runs
-before commit a52b850 also held every sink at code 32. The figures will be
-refreshed from a CI run of the current circuit.
+The figures of tables 4.1, 4.3 and 4.4 come from the CI run of commit
+65bb8dc, with C_int of 250 pF a side, the chopper's stack nodes loaded and
+the sink codes of the trim search. The loop runs of section 7 were made at
+commit dab58f2, the same circuit with the bench reference still on a fixed
+supply.
 
 4.1 Supply and wake-up
 ----------------------
@@ -233,21 +234,18 @@ decision, and the bias start-up after a supply ramp from zero.
 ==================  =====  =====  =======  =======  =======  ====  ==================================================
 Row                 Min    Max    tt       ss_cold  ff_hot   Unit  Bench and run
 ==================  =====  =====  =======  =======  =======  ====  ==================================================
-supply_current             500    338.3                      uA    supply, schematic, CI run of commit 33b4aec
-                                                                   (heating bench wires)
-pd_current                 2                        0.0158   uA    pd, schematic, CI run of commit 6a23cdd
-wakeup                     500    317.5    317.5    377.2    us    wakeup, schematic, CI run of commit 6a23cdd (the
-                                                                   same in the CI run of 33b4aec)
-bias_startup               100    9.91     9.86     9.85     us    startup, schematic, CI run of commit 6a23cdd (the
+supply_current             500    351.5                      uA    supply, schematic, CI run of commit 65bb8dc
+pd_current                 2                        0.0158   uA    pd, schematic, CI run of commit 65bb8dc
+wakeup                     500    317.5    317.5    317.5    us    wakeup, schematic, CI run of commit 65bb8dc
+bias_startup               100    9.91     9.86     9.85     us    startup, schematic, CI run of commit 65bb8dc (the
                                                                    supply ramp itself is 10 us)
 ==================  =====  =====  =======  =======  =======  ====  ==================================================
 
 The wake-up deck counts the later of two instants: every bias and common
 mode settled, and the first strobe plus the 0.5 us allowed for the
 comparator's decision. The first strobe comes 4227 ticks (317.0 us) after
-power-down release (section 5), so at tt and ss_cold the figure is set by
-the first decision, and at ff_hot by a bias or common mode that settles
-later.
+power-down release (section 5), so at every corner the figure is set by
+the first decision; the common modes settle within 162 to 166 us.
 
 4.2 Tracked phase
 -----------------
@@ -263,13 +261,13 @@ macro with the controller in co-simulation.
 Row                   Min    Max    tt       ss_cold  ff_hot   Unit  Bench and run
 ====================  =====  =====  =======  =======  =======  ====  ==================================================
 phase_error                  0.25   pending  pending  pending  deg   loop, schematic. Pending because a run of 34
-                                                                     periods costs about 180 s of CPU per drive
-                                                                     period at tt, about 95 minutes, and stops at its
-                                                                     5-minute CI limit
+                                                                     periods costs about 215 s of CPU per drive
+                                                                     period at tt, about two hours, and stops at its
+                                                                     5-minute CI limit (section 7)
 phase_track                  0.25   pending                    deg   loop, schematic, at 44 and 46 degrees. Pending
                                                                      for the same reason
 phase_error_mismatch         0.25   pending                    deg   loop, schematic, 8 samples at 3.0 V. Pending
-                                                                     because each sample needs about 95 minutes
+                                                                     because each sample needs about two hours
 integrator_swing_p           0.9    pending  pending  pending  V     loop, schematic. Pending because the loop deck,
                                                                      which prints it, stops at its CI limit
 integrator_swing_n           0.9    pending  pending  pending  V     loop, schematic. Pending for the same reason
@@ -291,18 +289,18 @@ review, and the others are rows of the specification.
 Row                 Min    Max    tt       ss_cold  ff_hot   Unit     Bench and run
 ==================  =====  =====  =======  =======  =======  =======  ==============================================
 gm_noise                   12     10.13    9.05     11.65    nV/rtHz  noise, schematic, .noise estimate, CI run of
-                                                                      commit 6a23cdd
-gm_delta                   100    159      89       258      ppm      gm_dc, schematic, CI run of commit 6a23cdd.
+                                                                      commit 65bb8dc
+gm_delta                   100    159      89       258      ppm      gm_dc, schematic, CI run of commit 65bb8dc.
                                                                       Pending, missed at tt and ff_hot because the
                                                                       follower's DIBL moves the pair's Vds 3 to
                                                                       4 mV with the drive step
-gm_rout             100           1860     1510     1768     Mohm     gm_dc, schematic, CI run of commit 6a23cdd
-sense_rout          10            47.3     47.6     43.4     Mohm     sink_rout, schematic, CI run of commit 6a23cdd
+gm_rout             100           1860     1509     1768     Mohm     gm_dc, schematic, CI run of commit 65bb8dc
+sense_rout          10            47.3     47.6     43.4     Mohm     sink_rout, schematic, CI run of commit 65bb8dc
 drive_regulation           1               0.00091           \%       drive, schematic, code 0, worst of 30
                                                                       mismatch samples (0.00083 to 0.00091 %), CI
-                                                                      run of commit 6a23cdd
-ota_offset_pump            8      4.21     4.67     4.08     mdeg/mV  offset_pump, schematic, CI run of commit
-                                                                      6a23cdd
+                                                                      run of commit 65bb8dc
+ota_offset_pump            8      4.26     5.15     4.16     mdeg/mV  offset_pump, schematic, CI run of commit
+                                                                      65bb8dc
 ==================  =====  =====  =======  =======  =======  =======  ==============================================
 
 ngspice has no periodic noise analysis, so the gm noise is an estimate from
@@ -330,16 +328,16 @@ project's own.
 ==========================  =====  =====  =======  =======  =======  ====  ==========================================
 Row                         Min    Max    tt       ss_cold  ff_hot   Unit  Bench and run
 ==========================  =====  =====  =======  =======  =======  ====  ==========================================
-ota_phase_margin            60            91.8     91.7     92.0     deg   stability, schematic, CI run of commit
-                                                                           6a23cdd
-cmfb_phase_margin           45            66.5     59.0     75.3     deg   stability, schematic, CI run of commit
-                                                                           6a23cdd
-cm_settling                        50     32.1     34.6     30.5     us    stability, schematic, CI run of commit
-                                                                           6a23cdd
-booster_phase_margin_int    45            82.6     83.2     82.0     deg   stability, schematic, signoff sim at
-                                                                           commit c236802, both sides
-booster_phase_margin_blank  45            81.9     82.6     81.2     deg   stability, schematic, signoff sim at
-                                                                           commit c236802, both sides
+ota_phase_margin            60            91.4     91.3     91.5     deg   stability, schematic, CI run of commit
+                                                                           65bb8dc
+cmfb_phase_margin           45            72.5     65.3     79.9     deg   stability, schematic, CI run of commit
+                                                                           65bb8dc
+cm_settling                        50     36.8     38.8     35.7     us    stability, schematic, CI run of commit
+                                                                           65bb8dc
+booster_phase_margin_int    45            82.6     83.2     82.0     deg   stability, schematic, CI run of commit
+                                                                           65bb8dc, both sides
+booster_phase_margin_blank  45            81.9     82.6     81.2     deg   stability, schematic, CI run of commit
+                                                                           65bb8dc, both sides
 ==========================  =====  =====  =======  =======  =======  ====  ==========================================
 
 The booster loops have a dominant pole near 2.5 kHz and cross 0 dB once. The
@@ -366,18 +364,18 @@ and a 5 % derate early and late. All are judged under the corner name tt.
 ==================  =====  =====  ========  ====  ==========================================================
 Row                 Min    Max    tt        Unit  Bench and run
 ==================  =====  =====  ========  ====  ==========================================================
-logic_bench                0      0               logic, Icarus, CI run of commit 6a23cdd
-logic_reset                0      0               logic, Icarus, CI run of commit 6a23cdd
+logic_bench                0      0               logic, Icarus, CI run of commit 65bb8dc
+logic_reset                0      0               logic, Icarus, CI run of commit 65bb8dc
 cosim_latency              0      0               latency, controller and bridges only, CI run of commit
-                                                  6a23cdd
-flow_violations            0      0               flow, make flow at commit 452e913, not a CI run
-setup_slack         0             56.103    ns    flow, make flow at commit 452e913, not a CI run, slow
-                                                  library (1.08 V, 125 C)
-hold_slack          0             0.096     ns    flow, make flow at commit 452e913, not a CI run, fast
-                                                  library (1.32 V, -40 C)
+                                                  65bb8dc
+flow_violations            0      0               flow, CI run of commit 65bb8dc
+setup_slack         0             56.122    ns    flow, CI run of commit 65bb8dc, slow library (1.08 V,
+                                                  125 C)
+hold_slack          0             0.108     ns    flow, CI run of commit 65bb8dc, fast library (1.32 V,
+                                                  -40 C)
 ==================  =====  =====  ========  ====  ==========================================================
 
-The flow run of commit 452e913 placed 716 cells (fill aside) on a die
+The flow run of commit 452e913 (make flow, outside CI) placed 716 cells (fill aside) on a die
 194.7 um square at 41 % utilisation.
 
 5 Timing of the controller
@@ -473,17 +471,19 @@ Table 6.1 gives the model's rows: the phase resolution at OSR 16384, its
 stretch row, the worst error of the tracked phase from the first-order curve
 atan(f_drive / f_pole) from 0.5 to 2 times the pole, and the agreement of
 the model with the transistors. The figures come from ``signoff sim
-signoff/heiss_phase.toml model`` at commit 2a8ab53, one run a corner on the
-schematic block netlists, when C_int was 170 pF and every sink was at code
-32.
+signoff/heiss_phase.toml model`` in the CI run of commit 65bb8dc, on the
+schematic block netlists. The figures of the second table below come from
+the earlier runs of commit 2a8ab53, when C_int was 170 pF and every sink
+was at code 32.
 
 ===================  =====  =====  ==========  ==========  ==========  ====  ============================================
 Row                  Min    Max    tt          ss_cold     ff_hot      Unit  Bench and run
 ===================  =====  =====  ==========  ==========  ==========  ====  ============================================
-resolution                  3      0.472       0.519       0.438       mdeg  model, schematic block figures, .noise
-                                                                             estimate, commit 2a8ab53
-resolution_stretch          1.5    0.472       0.519       0.438       mdeg  model, stretch row, gates nothing
-model_curve                 0.25   0.113       0.129       0.220       deg   model, OSR 16384, commit 2a8ab53
+resolution                  3      0.457       0.511       0.417       mdeg  model, schematic block figures, .noise
+                                                                             estimate, CI run of commit 65bb8dc
+resolution_stretch          1.5    0.457       0.511       0.417       mdeg  model, stretch row, gates nothing
+model_curve                 0.25   0.244       0.256       0.259       deg   model, OSR 16384, CI run of commit
+                                                                             65bb8dc. Missed at ss_cold and ff_hot
 model_agreement             0.15   pending     pending     pending     deg   agreement. Pending, not built because it
                                                                              compares the model with a loop run on
                                                                              transistors, which does not finish in CI
@@ -551,10 +551,11 @@ finishes in CI, that is the drive regulation over 30 samples. The 8 samples
 of phase_error_mismatch have not been run, and no mismatch figure of the gm,
 the OTA or the comparator is recorded for a named run.
 
-The loop deck does not finish in CI. At about 180 s of CPU per drive period
-at tt a run takes about 95 minutes, four times its budget, so phase_error,
-phase_track, phase_error_mismatch and the two swing rows stay pending, and
-model_agreement is not built. Three sets of runs were made outside CI.
+The loop deck does not finish in CI. At about 215 s of CPU per drive period
+at tt on a loaded machine a run takes about two hours, against a budget of
+45 s a period, so phase_error, phase_track, phase_error_mismatch and the
+two swing rows stay pending, and model_agreement is not built. Four sets of
+runs were made outside CI.
 
 * At commit a93fcb6 make loop ran tt at 45, 44 and 46 degrees. The bench
   wire's rise limit read 0, so the wires carried no thermal signal, and the
@@ -566,8 +567,14 @@ model_agreement is not built. Three sets of runs were made outside CI.
   under each reference over the partial run. They are not the row's figure.
 * With commit 1cf18b0 and the 1 us maximum step, make loop stopped at tt
   1.1 us after power-down release in all three runs. With the 100 ns step of
-  commit b0e8497 a 40 us window of the loop deck ran through. No loop run of
-  the current circuit to its end is recorded.
+  commit b0e8497 a 40 us window of the loop deck ran through.
+* At commit dab58f2 (C_int 250 pF, the searched sink codes, 100 ns maximum
+  step) the 45-degree runs at tt and ss_cold reached their end: n47 = 16,
+  45.00 degrees and a swing of 0.196 and 0.186 V at tt, and n47 = 22, 45.75
+  degrees and 0.50 and 0.49 V at ss_cold. The runs at 44 and 46 degrees at
+  tt and at ff_hot stopped after 17, 10 and 13 periods (estimates 44.16,
+  46.05 and 44.39 degrees). The bench reference still stepped every bias
+  with the drive in these runs; it follows vdda from commit 4e4171b.
 
 The estimates of the runs of commit 8451aef are listed below.
 
@@ -583,11 +590,11 @@ ff_hot, 45 deg    0.910 ms     6          44.56 deg   period 8, 47-degree refere
 ================  ===========  =========  ==========  ============================================
 
 At tt the estimates lie within 0.2 degrees of the transducer with the
-reference edges at ticks 541 and 559, where the model reads 0.5 degrees
-high, so the model and the transistors disagree by about 0.45 degrees
-against the 0.15 degrees of model_agreement. At ss_cold and ff_hot the error
-follows the sign of the residual baseline of the untrimmed sinks, and its
-mechanism is not yet found.
+reference edges at ticks 541 and 559. The loop model of commit 7ca93c9
+replays these runs 0.13 to 0.23 degrees below the transistors, against the
+0.15 degrees of model_agreement (run record, section 3.4). It puts the
+error at ss_cold and ff_hot on the bench reference's drive-synchronous
+step, which moved the residual baseline with the drive.
 
 Two further items are open. The Gm change between drive on and off misses
 its project row at tt and ff_hot (table 4.3). The skew left between the
