@@ -110,6 +110,19 @@ and 10 Newton iterations a point (doc/failures.rst 4.6 to 4.8 and the
 harness). Whether a deck stops still depends on its step sequence, so each
 long deck is judged only after it has run to its end.
 
+A fourth attempt at the cost looked at the tolerances again, on the loop
+deck's first 40 us at tt (build/exp, outside the project). About 215 points
+follow each slot boundary, in two clusters of about 100 at the blank edges,
+most of them steps of 20 to 50 ps while the level shifters and the gates
+behind them switch one after another; 31 % of all steps were rejected, and
+the matrix load took 85 % of the transient time. reltol 1e-3, trapezoidal
+integration, vntol 1e-5 with abstol 1e-10, and gmin 1e-10 each stopped the
+run at the gm's turn-on or at the first edge (doc/failures.rst 4.12), and
+abstol 1e-10 alone changed nothing. The settings check of section 4 then
+cut the maximum step from 1 us to 100 ns, which costs about 18 % more
+points. The budget of 45 s a period stays out of reach on this circuit and
+this simulator.
+
 3 Loop runs outside CI
 ======================
 
