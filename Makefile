@@ -30,17 +30,17 @@ $(BUILD)/rtl/heiss_cosim.vvp: $(COSIM_SOURCES)
 LOGIC_OUT ?= $(BUILD)/logic
 DECISIONS := tests/cases/loop_decisions_16384.hex
 
-logic:
+$(LOGIC_OUT)/heiss_ctrl_tb.vvp: tb/heiss_ctrl_tb.sv rtl/heiss_ctrl.sv
 	mkdir -p $(LOGIC_OUT)
-	$(IVERILOG) -g2012 -o $(LOGIC_OUT)/heiss_ctrl_tb.vvp tb/heiss_ctrl_tb.sv rtl/heiss_ctrl.sv
+	$(IVERILOG) -g2012 -o $@ tb/heiss_ctrl_tb.sv rtl/heiss_ctrl.sv
+
+logic: $(LOGIC_OUT)/heiss_ctrl_tb.vvp
 	vvp -n $(LOGIC_OUT)/heiss_ctrl_tb.vvp +decisions=$(DECISIONS)
 
 # The OSR 16384 conversion on the loop model's decisions at the controller's
 # own 1440-tick period, which takes Icarus several minutes. Outside CI; the
 # result is recorded in doc/controller.rst.
-logic_long:
-	mkdir -p $(LOGIC_OUT)
-	$(IVERILOG) -g2012 -o $(LOGIC_OUT)/heiss_ctrl_tb.vvp tb/heiss_ctrl_tb.sv rtl/heiss_ctrl.sv
+logic_long: $(LOGIC_OUT)/heiss_ctrl_tb.vvp
 	vvp -n $(LOGIC_OUT)/heiss_ctrl_tb.vvp +decisions=$(DECISIONS) +long
 
 # Regenerates the bench's loop-model decisions, and compares the controller's
