@@ -4,7 +4,10 @@
 
 """ngspice stops with "timestep too small" when a co-simulation output edge
 lands inside a long analog step. A dummy source with a corner 5 ns ahead of
-every edge the controller can make keeps the steps short there.
+every edge the controller can make keeps the steps short there. Further
+corners every nanosecond through the 5 ns ramp hold the step at 1 ns while
+the level shifters switch: left alone the step doubled up to 2 ns there, and
+a failed Newton step at the latch's flip never recovers.
 
 Usage: python3 benches/events.py > benches/events.spice
 """
@@ -16,6 +19,7 @@ HALF_PERIOD_PS = 37497          # tb/heiss_cosim.sv
 START_NS = 2000                 # +start_ns of the loop benches
 COSIM_DELAY_PS = 2_000_000      # delay of the d_cosim model
 LEAD_PS = 5000
+RAMP_CORNERS_PS = range(0, 7000, 1000)
 TICKS = 1440
 SLOT = 48
 PERIODS = 35
@@ -45,9 +49,10 @@ def edge_ticks():
 
 def corners():
     clock = 2 * HALF_PERIOD_PS
-    origin = first_tick_ps() + COSIM_DELAY_PS - LEAD_PS
-    per_period = edge_ticks()
-    return [origin + (period * TICKS + tick) * clock for period in range(PERIODS) for tick in per_period]
+    origin = first_tick_ps() + COSIM_DELAY_PS
+    offsets = (-LEAD_PS, *RAMP_CORNERS_PS)
+    return [origin + (period * TICKS + tick) * clock + offset
+            for period in range(PERIODS) for tick in edge_ticks() for offset in offsets]
 
 
 def deck(times):
