@@ -175,19 +175,26 @@ def corner_readout(blocks, ambient, codes):
     )
 
 
-def main(environ=os.environ):
+def signoff_environment(environ):
+    """Header, netlist, run folder and temperature that signoff hands a command bench."""
     try:
-        header, netlist, folder, temperature = (
-            environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"))
+        return tuple(environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"))
     except KeyError as missing:
         raise BenchError(f"{missing.args[0]} is not set; run this through signoff") from None
-    sizes, codes = design_values()
 
+
+def corner_blocks(header, netlist, folder, temperature):
+    """Block figures at the corner, and the readout that the model takes from them."""
+    sizes, codes = design_values()
     blocks = {}
     for name, (path, names) in DECKS.items():
         deck = compose((ROOT / path).read_text(), header, netlist, deck_params(name, sizes, codes))
         blocks.update(read_figures(simulate(name, deck, folder), names, name))
-    unit = corner_readout(blocks, float(temperature), codes)
+    return blocks, corner_readout(blocks, float(temperature), codes)
+
+
+def main(environ=os.environ):
+    blocks, unit = corner_blocks(*signoff_environment(environ))
 
     printed = {
         "gm_ms": blocks["gm_ms"],
