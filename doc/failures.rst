@@ -260,6 +260,18 @@ schematic runs.
    margin of 414 degrees, which met the row); with rshunt at 1 Tohm, as the
    whole-macro harness has it, it converges and reads 65.3 degrees.
 
+4.14 Step doubling through a controller edge
+   At commit 601f0f2 the 44-degree loop run at tt stopped with "timestep
+   too small" 18.54 us in, in CI and again outside it, at the slot boundary
+   where sense, chop and blank move together. Through the 5 ns ramp of the
+   bench's core drivers the step doubled from 0.25 to 1 ns while the level
+   shifters' inputs were still below threshold. The next step of about
+   2 ns crossed the shifters' flip, and the failed point never recovered
+   (4.12). benches/events.py now adds corners every nanosecond through each
+   ramp, so the step there is at most 1 ns. The same deck then ran through
+   that edge, and a 45 us window at 45 degrees took 4,680 time points
+   instead of 4,460 in the same CPU time.
+
 5 Controller
 ============
 
