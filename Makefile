@@ -9,7 +9,7 @@ PYTHON   ?= python3
 
 COSIM_SOURCES := tb/heiss_cosim.sv rtl/heiss_ctrl.sv
 
-.PHONY: all rtl logic logic_long decisions edges flow layout_png layout_chopper layout_chopper_png loop accuracy datasheet_plots test clean
+.PHONY: all rtl logic logic_long decisions edges flow layout_png layout_chopper layout_chopper_png layout_integrator layout_integrator_png loop accuracy datasheet_plots test clean
 
 all: rtl
 
@@ -83,6 +83,22 @@ layout_chopper_png: layout_chopper
 	$(LAYOUT_PYTHON) doc/plot_chopper.py $(CHOPPER_GDS) doc/layout_chopper.png
 
 # ----------------------------------------------------------------------------
+# Integrator and its OTA drawn in Magic from the kit's device generators
+# ----------------------------------------------------------------------------
+
+INTEGRATOR_GDS := $(BUILD)/layout/integrator.gds
+
+layout_integrator:
+	mkdir -p $(dir $(INTEGRATOR_GDS))
+	rm -f $(INTEGRATOR_GDS)
+	git describe --always --dirty > $(dir $(INTEGRATOR_GDS))integrator_commit.txt 2>/dev/null || echo unknown > $(dir $(INTEGRATOR_GDS))integrator_commit.txt
+	INTEGRATOR_GDS=$(INTEGRATOR_GDS) magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator.tcl < /dev/null
+	test -s $(INTEGRATOR_GDS)
+
+layout_integrator_png: layout_integrator
+	$(LAYOUT_PYTHON) doc/plot_integrator.py $(INTEGRATOR_GDS) doc/layout_integrator.png
+
+# ----------------------------------------------------------------------------
 # Main run: the loop at the typical corner
 # ----------------------------------------------------------------------------
 
@@ -137,7 +153,7 @@ datasheet_plots:
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: rtl layout_chopper
+test: rtl layout_chopper layout_integrator
 	$(PYTHON) -m pytest -q tests
 	cat signoff/pending
 	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
