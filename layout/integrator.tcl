@@ -201,7 +201,7 @@ foreach {name kind w l units drain gate source} $devices {
 }
 
 # ----------------------------------------------------------------------------
-# Floor plan: three stacks of nMOS row, channel and pMOS row
+# Floor plan: two stacks of nMOS row, channel and pMOS row
 # ----------------------------------------------------------------------------
 
 # The input pair is common centroid along the row, ABBAABBA between two
@@ -237,7 +237,9 @@ set rows(2,p) {
 # their source, at the right end of the second pMOS row.
 set wells {XM28_1 XM29_1}
 
-# Small capacitors above the second stack: name plus minus side
+# Small capacitors above the second stack: name, top plate, bottom plate and
+# side in um. XC3 (36.5 um in the schematic) is over the generator's 30 um,
+# so it is drawn as two units of the same total area.
 set small_caps {
     XC3_1 vcm      vss    25.81
     XC3_2 vcm      vss    25.81
@@ -465,10 +467,12 @@ proc rail {net y x2} {
 # ----------------------------------------------------------------------------
 
 # Each unit is 28.82 um square (the generator's largest is 30 um), 200 units
-# a side. Columns run ABBA four times over, so both capacitors share one
-# centroid. Top plates join in the top metal, bottom plates in metal5, and
-# each capacitor leaves its top plate at one end and its bottom plate at the
-# other.
+# a side, 250.1 pF by the kit's model against 250.0 pF for one 408.2 um
+# plate. Columns run in blocks of ABBA and BAAB, each of which holds both
+# capacitors' centroids on its middle, and the blocks put one edge column on
+# each capacitor. Top plates join in the top metal, bottom plates in metal5,
+# and each capacitor leaves its top plate at one end and its bottom plate at
+# the other.
 set unit_size  28.82
 set pitch      31.0
 set columns    20
@@ -485,11 +489,11 @@ set array_bottom [expr {$array_y0 - $m5_half}]
 set array_right [expr {$array_x0 + ($columns - 1) * $pitch + $m5_half}]
 
 # Capacitor A is XC1 (vgp over outn), B is XC2 (vgn over outp)
-set pattern {A B B A}
+set pattern {A B B A  B A A B  A B B A  B A A B  B A A B}
 set placed(A) 0
 set placed(B) 0
 for {set column 0} {$column < $columns} {incr column} {
-    set side [lindex $pattern [expr {$column % 4}]]
+    set side [lindex $pattern $column]
     set x [expr {$array_x0 + $column * $pitch}]
     for {set row 0} {$row < $per_column} {incr row} {
         set y [expr {$array_y0 + $row * $pitch}]
