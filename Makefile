@@ -9,7 +9,7 @@ PYTHON   ?= python3
 
 COSIM_SOURCES := tb/heiss_cosim.sv rtl/heiss_ctrl.sv
 
-.PHONY: all rtl logic logic_long decisions edges flow layout_png layout_chopper layout_chopper_png loop accuracy datasheet_plots test clean
+.PHONY: all rtl logic logic_long decisions edges flow layout_png layout_chopper layout_chopper_png layout_gm layout_gm_png loop accuracy datasheet_plots test clean
 
 all: rtl
 
@@ -83,6 +83,24 @@ layout_chopper_png: layout_chopper
 	$(LAYOUT_PYTHON) doc/plot_chopper.py $(CHOPPER_GDS) doc/layout_chopper.png
 
 # ----------------------------------------------------------------------------
+# Transconductor drawn in Magic from the kit's device generators
+# ----------------------------------------------------------------------------
+
+GM_GDS := $(BUILD)/layout/gm.gds
+
+# Magic leaves EXTBlock and nSD off its rhigh cells; rhigh_marks.py adds them.
+layout_gm:
+	mkdir -p $(dir $(GM_GDS))
+	rm -f $(GM_GDS)
+	git describe --always --dirty > $(dir $(GM_GDS))gm_commit.txt 2>/dev/null || echo unknown > $(dir $(GM_GDS))gm_commit.txt
+	GM_GDS=$(GM_GDS) magic -dnull -noconsole -rcfile $(MAGICRC) layout/gm.tcl < /dev/null
+	test -s $(GM_GDS)
+	$(LAYOUT_PYTHON) layout/rhigh_marks.py $(GM_GDS)
+
+layout_gm_png: layout_gm
+	$(LAYOUT_PYTHON) doc/plot_gm.py $(GM_GDS) doc/layout_gm.png
+
+# ----------------------------------------------------------------------------
 # Main run: the loop at the typical corner
 # ----------------------------------------------------------------------------
 
@@ -137,7 +155,7 @@ datasheet_plots:
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: rtl layout_chopper
+test: rtl layout_chopper layout_gm
 	$(PYTHON) -m pytest -q tests
 	cat signoff/pending
 	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

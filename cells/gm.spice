@@ -99,7 +99,7 @@ XMA7  sg     sg     vss    vss    sg13_hv_nmos w=1.35u l=3u    ng=1  m=1  as=0.4
 
 * lag
 XRF   sg     sgs    vss           rhigh        w=0.5u  l=735u                                                  $ 2 Mohm
-XCF   sgs    vss                  cap_cmim     w=63.2u l=63.2u                                                 $ 6 pF, pole near 13 kHz
+XCF   sgs    vss                  cap_cmim     w=21.065u l=21.065u m=9                                         $ 6 pF, pole near 13 kHz
 
 * ---- power-down ------------------------------------------------------------
 
