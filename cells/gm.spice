@@ -23,10 +23,11 @@ XRR   vdda   tr     vss           rsil         w=0.5u  l=1420u                  
 
 * The pair shares one isolated p-well tied to the common source node, so the
 * drive's common-mode step leaves its threshold alone.
-* The pair's isolbox (80 x 80 um, well on cn, isolation on vdda) and the
-* three small ones of the follower and level shifts are left out of the
-* netlist: with their diodes ngspice stops with "timestep too small" at the
-* first co-simulation event of the loop benches.
+* The pair's isolbox (120.67 x 48.11 um as drawn, well on cn, isolation on
+* vdda) and the three of the follower and level shifts are left out of the
+* netlist. signoff can't compare an isolbox in LVS, and with their diodes
+* ngspice stopped with "timestep too small" at the first co-simulation event
+* of the loop benches.
 XM1   xp     inp    sp     cn     sg13_hv_nmos w=480u  l=1.5u  ng=48 m=1  as=94.2p ad=91.2p ps=519u  pd=498u   $ large area for flicker at 139 kHz
 XM2   xn     inn    sn     cn     sg13_hv_nmos w=480u  l=1.5u  ng=48 m=1  as=94.2p ad=91.2p ps=519u  pd=498u
 XRS1  sp     cn     vss           rsil         w=2u    l=172u                                                  $ Rs 0.6 kohm, noise against Gm

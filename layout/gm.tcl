@@ -89,9 +89,9 @@ proc place {key name x y} {
 # Elements of a row
 # ----------------------------------------------------------------------------
 
-# Pass one only measures: each element returns its width and the pins it
-# brings out, as {net up|down dx dy} from its left edge and the row's axis.
-# Pass two draws the same element at its final place.
+# Pass one only measures: each element returns its width, its extent about
+# the row's axis and the pins it brings out, as {net up|down dx dy ?layer?}
+# from its left edge and the axis. Pass two draws it at its final place.
 
 proc mos_key {model w l nf} {
     set params [list w $w l $l nf $nf topc 1 botc 0]
@@ -134,7 +134,11 @@ proc mos {draw x0 y0 name model w l nf drain gate source} {
     set xs [strips $key $nf]
     lassign [gate_label $key $nf] gx gy
     set gl [expr {[lindex $xs 0] - $gate_reach}]
-    set last_gate [expr {$gx + ($nf - 1) * ([lindex $xs 1] - [lindex $xs 0])}]
+    set pitch [expr {[lindex $xs 1] - [lindex $xs 0]}]
+    set gxs {}
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend gxs [expr {$gx + $k * $pitch}]
+    }
 
     # On a narrow device the strip's via sits low, clear of the gate pads.
     set sy [expr {min(0.0, $w / 2.0 - 0.45)}]
@@ -145,11 +149,6 @@ proc mos {draw x0 y0 name model w l nf drain gate source} {
         set dir [expr {$k % 2 ? "down" : "up"}]
         lappend pins [list $net $dir [expr {$origin + $x}] $sy]
         incr k
-    }
-    set pitch [expr {[lindex $xs 1] - [lindex $xs 0]}]
-    set gxs {}
-    for {set k 0} {$k < $nf} {incr k} {
-        lappend gxs [expr {$gx + $k * $pitch}]
     }
     if {$l >= 0.8} {
         foreach x $gxs {
@@ -164,10 +163,8 @@ proc mos {draw x0 y0 name model w l nf drain gate source} {
         place $key $name $cx $y0
         foreach x $xs {
             if {$w < 1.0} {
+                rect metal1 [expr {$cx + $x - 0.15}] [expr {$y0 - 0.45}] [expr {$cx + $x + 0.15}] $y0
                 rect metal2 [expr {$cx + $x - 0.1}] [expr {$y0 + $sy - 0.4}] [expr {$cx + $x + 0.1}] [expr {$y0 + $sy + 0.25}]
-            }
-            if {$w < 1.0} {
-                rect metal1 [expr {$cx + $x - 0.15}] [expr {$y0 - 0.45}] [expr {$cx + $x + 0.15}] [expr {$y0}]
             }
             via via2 [expr {$cx + $x}] [expr {$y0 + $sy}]
         }
@@ -185,7 +182,7 @@ proc mos {draw x0 y0 name model w l nf drain gate source} {
         }
         if {$l < 0.8} {
             rect metal1 [expr {$cx + $gl - 0.15}] [expr {$y0 + $gy - 0.105}] \
-                        [expr {$cx + $last_gate}] [expr {$y0 + $gy + 0.105}]
+                        [expr {$cx + [lindex $gxs end]}] [expr {$y0 + $gy + 0.105}]
             stack [expr {$cx + $gl}] [expr {$y0 + $gy}]
         }
     }
@@ -231,6 +228,38 @@ proc tap {draw x0 y0 kind net} {
         via via2 $x $y0
     }
     return [list [expr {2 * $inset}] -0.8 0.8 [list [list $net down $inset 0.0]]]
+}
+
+# MIM array with its plates bridged. The top plate comes down on TopMetal1,
+# the bottom plate on metal5, both to metal4 tracks below the row.
+proc cap {draw x0 y0 name w l nx ny top bottom} {
+    global made
+    set key [generated cap_cmim [list w $w l $l] {C1 C2}]
+    lassign $made($key,box) bx1 by1 bx2 by2
+    set size [expr {$bx2 - $bx1}]
+    set pitch [expr {$size + 2.0}]
+    set origin [expr {0.5 - $bx1}]
+    if {$draw} {
+        for {set i 0} {$i < $nx} {incr i} {
+            for {set j 0} {$j < $ny} {incr j} {
+                set cx [expr {$x0 + $origin + $i * $pitch}]
+                set cy [expr {$y0 + $j * $pitch}]
+                place $key ${name}_${i}_$j $cx $cy
+                if {$i > 0} {
+                    rect metal5 [expr {$cx - $pitch}] [expr {$cy - 1.0}] [expr {$cx}] [expr {$cy + 1.0}]
+                    rect metal6 [expr {$cx - $pitch}] [expr {$cy - 0.82}] [expr {$cx}] [expr {$cy + 0.82}]
+                }
+                if {$j > 0} {
+                    rect metal5 [expr {$cx - 1.0}] [expr {$cy - $pitch}] [expr {$cx + 1.0}] [expr {$cy}]
+                    rect metal6 [expr {$cx - 0.82}] [expr {$cy - $pitch}] [expr {$cx + 0.82}] [expr {$cy}]
+                }
+            }
+        }
+    }
+    set pins [list [list $top down $origin 0.0 m6] \
+                   [list $bottom down [expr {$origin + $bx2 - 1.0}] [expr {$by1 + 0.3}] m5]]
+    set top_edge [expr {$by2 + ($ny - 1) * $pitch}]
+    return [list [expr {$origin + $bx2 + ($nx - 1) * $pitch + 1.0}] $by1 $top_edge $pins]
 }
 
 # ----------------------------------------------------------------------------
@@ -280,65 +309,6 @@ proc row_pass {draw name y0} {
     }
     set pins($name) $found
     return [list $x $low $high]
-}
-
-set track_pitch 0.8
-
-# Tracks of one half channel: left-edge packing of the nets' spans
-proc pack {spans} {
-    set order [lsort -real -index 1 $spans]
-    set ends {}
-    set assigned {}
-    foreach span $order {
-        lassign $span net xa xb
-        set slot -1
-        foreach end $ends index [lsearch -all $ends *] {
-            if {$end + 0.6 < $xa} {
-                set slot $index
-                break
-            }
-        }
-        if {$slot < 0} {
-            lappend ends $xb
-            set slot [expr {[llength $ends] - 1}]
-        } else {
-            lset ends $slot $xb
-        }
-        lappend assigned [list $net $xa $xb $slot]
-    }
-    return [list [llength $ends] $assigned]
-}
-
-# MIM array with its plates bridged. The top plate comes down on TopMetal1,
-# the bottom plate on metal5, both to metal4 tracks below the row.
-proc cap {draw x0 y0 name w l nx ny top bottom} {
-    global made
-    set key [generated cap_cmim [list w $w l $l] {C1 C2}]
-    lassign $made($key,box) bx1 by1 bx2 by2
-    set size [expr {$bx2 - $bx1}]
-    set pitch [expr {$size + 2.0}]
-    set origin [expr {0.5 - $bx1}]
-    if {$draw} {
-        for {set i 0} {$i < $nx} {incr i} {
-            for {set j 0} {$j < $ny} {incr j} {
-                set cx [expr {$x0 + $origin + $i * $pitch}]
-                set cy [expr {$y0 + $j * $pitch}]
-                place $key ${name}_${i}_$j $cx $cy
-                if {$i > 0} {
-                    rect metal5 [expr {$cx - $pitch}] [expr {$cy - 1.0}] [expr {$cx}] [expr {$cy + 1.0}]
-                    rect metal6 [expr {$cx - $pitch}] [expr {$cy - 0.82}] [expr {$cx}] [expr {$cy + 0.82}]
-                }
-                if {$j > 0} {
-                    rect metal5 [expr {$cx - 1.0}] [expr {$cy - $pitch}] [expr {$cx + 1.0}] [expr {$cy}]
-                    rect metal6 [expr {$cx - 0.82}] [expr {$cy - $pitch}] [expr {$cx + 0.82}] [expr {$cy}]
-                }
-            }
-        }
-    }
-    set pins [list [list $top down $origin 0.0 m6] \
-                   [list $bottom down [expr {$origin + $bx2 - 1.0}] [expr {$by1 + 0.3}] m5]]
-    set top_edge [expr {$by2 + ($ny - 1) * $pitch}]
-    return [list [expr {$origin + $bx2 + ($nx - 1) * $pitch + 1.0}] $by1 $top_edge $pins]
 }
 
 # ----------------------------------------------------------------------------
@@ -555,6 +525,33 @@ foreach group [array names extent iso_*] {
 # ----------------------------------------------------------------------------
 # Channels and spines
 # ----------------------------------------------------------------------------
+
+set track_pitch 0.8
+
+# Tracks of one half channel: left-edge packing of the nets' spans
+proc pack {spans} {
+    set order [lsort -real -index 1 $spans]
+    set ends {}
+    set assigned {}
+    foreach span $order {
+        lassign $span net xa xb
+        set slot -1
+        foreach end $ends index [lsearch -all $ends *] {
+            if {$end + 0.6 < $xa} {
+                set slot $index
+                break
+            }
+        }
+        if {$slot < 0} {
+            lappend ends $xb
+            set slot [expr {[llength $ends] - 1}]
+        } else {
+            lset ends $slot $xb
+        }
+        lappend assigned [list $net $xa $xb $slot]
+    }
+    return [list [llength $ends] $assigned]
+}
 
 # Channel k lies below row k; the last one lies above the top row. Pins going
 # up land in the lower half of the channel above their row, pins going down
