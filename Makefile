@@ -88,15 +88,14 @@ layout_chopper_png: layout_chopper
 
 GM_GDS := $(BUILD)/layout/gm.gds
 
-# Magic leaves out the marks of rhigh and isolbox that the kit's decks need;
-# kit_marks.py adds them.
+# Magic leaves EXTBlock and nSD off its rhigh cells; rhigh_marks.py adds them.
 layout_gm:
 	mkdir -p $(dir $(GM_GDS))
 	rm -f $(GM_GDS)
 	git describe --always --dirty > $(dir $(GM_GDS))gm_commit.txt 2>/dev/null || echo unknown > $(dir $(GM_GDS))gm_commit.txt
 	GM_GDS=$(GM_GDS) magic -dnull -noconsole -rcfile $(MAGICRC) layout/gm.tcl < /dev/null
 	test -s $(GM_GDS)
-	$(LAYOUT_PYTHON) layout/kit_marks.py $(GM_GDS)
+	$(LAYOUT_PYTHON) layout/rhigh_marks.py $(GM_GDS)
 
 layout_gm_png: layout_gm
 	$(LAYOUT_PYTHON) doc/plot_gm.py $(GM_GDS) doc/layout_gm.png
