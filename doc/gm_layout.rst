@@ -1,0 +1,219 @@
+=================================
+heiss-phase transconductor layout
+=================================
+
+1 Design
+========
+
+The transconductor (cells/gm.spice) is drawn by layout/gm.tcl, a Magic
+script that places the kit's own sg13_hv device, rsil, rhigh and cap_cmim
+generators from libs.tech/magic, wires them and writes build/layout/gm.gds.
+Magic leaves EXTBlock and nSD off its rhigh cells, so layout/rhigh_marks.py
+adds them to the GDS (`make layout_gm` runs both). The block measures
+181.2 um by 386.8 um (70,094 um²).
+
+The devices stand in ten rows. Every source and drain strip, and every gate,
+is brought straight up or down on metal3 to a metal4 track of its net in the
+channel above or below its row: drains and gates go up, sources go down.
+Nets that reach more than one channel, and every port, run on metal5 spines
+along the right edge. The MIM plates reach their tracks on metal5 and
+TopMetal1. The rows are listed below from the bottom up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Row
+     - Contents
+   * - resistors 1
+     - XRR as 32 rsil segments of 0.5 um by 44.375 um, XRF as 21 rhigh
+       segments of 0.5 um by 35 um
+   * - resistors 2
+     - XRS1 and XRS2 as 4 segments each of 2 um by 43 um, XRT1 and XRT2 as
+       10 segments each of 1 um by 43.3 um, both pairs interleaved A B B A
+   * - bias
+     - XMB1, XMB2, XMR1, XMR2, the tail XMT1 and XMT2 (11 fingers each),
+       XMFS, XMV1, XMA1, XMH3, XMH4
+   * - sinks
+     - XMS1 to XMS6 mirrored about the row's middle, XMA2 to XMA4, XMA7,
+       XMA8, XMD2 to XMD6
+   * - pair, lower
+     - XM1 and XM2 in units of 12 fingers, A B B A
+   * - pair, upper
+     - the same units, B A A B
+   * - follower
+     - XMF with XMG1 and XMG2 in one isolated p-well on fg, XMH1 and XMH2
+       each in its own on gp and gn
+   * - folding sources
+     - XMP1 and XMP2 in halves of 13 fingers, A B B A, and XMR3, with n-well
+       taps between the halves
+   * - pMOS
+     - XMG3, XMG4, XMV2, XMA5, XMA6, XMD1, XMD7 to XMD12 in one n-well on
+       vdda; XMC1 and XMC2 each in an n-well of its own on its source
+   * - capacitors
+     - XCF as 3 by 3 units of 21.065 um, plates bridged; XCB1, XCB2
+
+The input pair is common centroid over its two rows. Each row ends in a
+dummy of two fingers whose gate, source and drain sit on cn, and taps on cn
+stand at both ends and in the middle of each row. Both rows share one
+isolated p-well on cn.
+
+Long resistors are split into series segments of one length, and each
+segment turns the chain around, so the joints alternate between the channels
+above and below the row. LVS merges the segments again. The generator limits
+a MIM to 30 um a side, so XCF is written in the schematic as the nine units
+that are drawn (w = l = 21.065 um, m = 9), 3,993.6 um² against 3,994.2 um²
+for the 63.2 um square it replaced.
+
+The four isolated p-wells are drawn by the kit's hvdeep_nwell_draw procedure
+(nBuLay, n-well ring and tie ring on vdda), with the tie diffusion and the
+n-well widened outwards to meet TGO.f. They measure as listed below, to the
+outer edge of the n-well ring. Their isolbox devices are not in
+cells/gm.spice (signoff/pending, gm_isolbox).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Well
+     - Net
+     - l (um)
+     - w (um)
+   * - input pair
+     - cn
+     - 120.67
+     - 48.11
+   * - follower and boosters
+     - fg
+     - 60.56
+     - 17.56
+   * - level shift XMH1
+     - gp
+     - 12.64
+     - 17.56
+   * - level shift XMH2
+     - gn
+     - 12.64
+     - 17.56
+
+2 Ports
+=======
+
+Every port is labelled on its metal5 spine in the top cell, at the spine's
+lowest track, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Port
+     - Layer
+     - Place
+   * - vdda, vss, ib, pd
+     - Metal5
+     - spines at the right edge
+   * - inp, inn
+     - Metal5
+     - spines at the right edge, tracks above both pair rows
+   * - outp, outn
+     - Metal5
+     - spines at the right edge, tracks above the sink and pMOS rows
+
+3 Checks
+========
+
+`signoff run signoff/gm.toml` judges the block alone at the three locked
+corners. The run of commit b806f08 gave the results below, with the row
+simulated on the netlist that Magic extracted (capacitance only).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Check
+     - Result
+   * - DRC
+     - no violation in the kit's KLayout decks, one thread
+   * - LVS
+     - 60 devices and 8 ports match
+   * - Wiring capacitance
+     - 2,979 fF
+   * - gm_rout (at least 100 Mohm)
+     - 1851 Mohm at tt, 1501 Mohm at ss_cold, 1722 Mohm at ff_hot
+
+The row is the output resistance per side of benches/gm_dc.spice, with the
+outputs held at their own common mode. The architecture (section 4, Blocks
+and ports) asks for at least 100 Mohm, against the OTA offset that leaks
+through the gm output. The same runs printed the other
+figures of that bench on the extracted netlist, listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Gm (mS)
+     - 0.2847
+     - 0.3038
+     - 0.2624
+   * - Gm change, drive on to off (ppm)
+     - 147
+     - 72
+     - 256
+   * - Supply current (uA)
+     - 169.3
+     - 169.3
+     - 169.1
+   * - Output common mode below vdda (V)
+     - 1.045
+     - 1.068
+     - 1.023
+
+Most of the wiring capacitance sits on vss (1,010 fF), cn (437 fF) and vdda
+(348 fF). The matched nets carry the capacitance listed below, summed from
+the same extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Net
+     - Net
+     - fF
+     - fF
+   * - inp
+     - inn
+     - 224.2
+     - 224.0
+   * - sp
+     - sn
+     - 148.5
+     - 160.9
+   * - xp
+     - xn
+     - 290.4
+     - 277.4
+   * - outp
+     - outn
+     - 77.0
+     - 72.5
+   * - bp
+     - bn
+     - 79.9
+     - 74.2
+   * - gp
+     - gn
+     - 72.7
+     - 63.6
+
+The differences come from the track and spine lengths, which follow where
+each net's pins stand in its rows, not from the devices.
+
+4 Picture
+=========
+
+doc/layout_gm.png shows the GDS of commit b806f08, drawn by doc/plot_gm.py
+(`make layout_gm_png`).

@@ -68,6 +68,7 @@ Rows marked pending are listed in signoff/pending with their reasons.
 | booster_phase_margin_blank (project) | >= 45 deg | 81.9 deg | 82.6 deg | 81.2 deg | stability, schematic |
 | integrator_swing_p, _n (project) | <= 0.9 V | pending (0.196, 0.186 V outside CI) | pending (0.50, 0.49 V outside CI) | pending (0.73 V over 12 decisions) | loop, schematic |
 | chopper_ron (chopper, drawn) | <= 10 kohm | 3.79 | 5.04 | 3.05 | chopper_ron, extracted (signoff/chopper.toml, DRC and LVS clean) |
+| gm_rout (gm, drawn) | >= 100 Mohm | 1851 | 1501 | 1722 | gm_dc, extracted (signoff/gm.toml, DRC and LVS clean) |
 
 The wake-up and supply decks run the whole macro to their end at every
 corner they are judged at, about 40,000 time points for 420 to 434 us. The
@@ -117,6 +118,8 @@ make flow      # the controller through the OpenROAD flow, with its figures
 make layout_png  # doc/controller_layout.png from the last make flow
 make layout_chopper      # the merged chopper drawn in Magic, build/layout/chopper.gds
 make layout_chopper_png  # doc/layout_chopper.png from that GDS
+make layout_gm           # the transconductor drawn in Magic, build/layout/gm.gds
+make layout_gm_png       # doc/layout_gm.png from that GDS
 make datasheet_plots  # the datasheet's model curve and gm noise plots at tt
 ```
 
@@ -167,6 +170,14 @@ on-resistance of its four chopping switches on the extracted netlist at the
 three locked corners. At commit d6dfab3 it passed, with 5.04 kohm at
 ss_cold against 10 kohm (doc/chopper_layout.rst). heiss_phase.toml still
 simulates the chopper's schematic.
+
+`make layout_gm` draws the transconductor the same way (layout/gm.tcl, then
+layout/rhigh_marks.py for the marks that Magic leaves off rhigh), and
+signoff/gm.toml judges it alone: DRC, LVS against cells/gm.spice, and the
+output resistance per side on the extracted netlist. At commit b806f08 it
+passed, with 1501 Mohm at ss_cold against 100 Mohm (doc/gm_layout.rst).
+Its isolboxes are drawn but not in the netlist, and heiss_phase.toml still
+simulates the gm's schematic.
 
 `.ci/run` installs the Python packages, checks the flow's tools, and runs
 `make test`.
