@@ -315,28 +315,20 @@ proc row_pass {draw name y0} {
 # Floor plan, from the bottom up
 # ----------------------------------------------------------------------------
 
-proc repeat {count body} {
-    set out {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend out {*}[uplevel 1 [list subst $body]]
-    }
-    return $out
-}
-
 # Long rsil and rhigh are split into series segments of one length; LVS
 # merges them again. Each segment turns the chain around, so the joints
 # alternate between the channels above and below the row.
 proc chain {name model w l count from to} {
     set out {}
-    set below $from
+    set previous $from
     for {set i 1} {$i <= $count} {incr i} {
         set next [expr {$i == $count ? $to : "${name}_$i"}]
         if {$i % 2} {
-            lappend out [list res ${name}_$i $model $w $l $below $next]
+            lappend out [list res ${name}_$i $model $w $l $previous $next]
         } else {
-            lappend out [list res ${name}_$i $model $w $l $next $below]
+            lappend out [list res ${name}_$i $model $w $l $next $previous]
         }
-        set below $next
+        set previous $next
     }
     return $out
 }
@@ -347,7 +339,7 @@ proc interleave {a b} {
     foreach {a1 a2} $a {b1 b2} $b {
         lappend out $a1 $b1 $b2 $a2
     }
-    return [lsearch -all -inline -not -exact $out {}]
+    return $out
 }
 
 set rows(rhigh) [list {ptap vss} \
@@ -649,7 +641,6 @@ foreach name $order k [lsearch -all $order *] {
         switch $layer {
             m6 {
                 vline metal6 $x $y0 [expr {$yt - 0.36}] 0.82
-                via via5 $x $yt
                 rect via5 [expr {$x - 0.31}] [expr {$yt - 0.31}] [expr {$x + 0.31}] [expr {$yt + 0.31}]
                 via via4 $x $yt
             }
