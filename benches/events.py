@@ -7,11 +7,15 @@ lands inside a long analog step. A dummy source with a corner 5 ns ahead of
 every edge the controller can make keeps the steps short there. Further
 corners every nanosecond through the 5 ns ramp hold the step at 1 ns while
 the level shifters switch: left alone the step doubled up to 2 ns there, and
-a failed Newton step at the latch's flip never recovers.
+a failed Newton step at the latch's flip never recovers. The gm's turn-on,
+about 1.3 us after power-down release, gets corners every 10 ns for 2.5 us,
+since its outputs rise by 1.5 V in some 50 ns and the wake-up deck stopped
+there at ff_hot.
 
 Usage: python3 benches/events.py > benches/events.spice
 """
 
+import bisect
 import math
 import sys
 
@@ -20,6 +24,8 @@ START_NS = 2000                 # +start_ns of the loop benches
 COSIM_DELAY_PS = 2_000_000      # delay of the d_cosim model
 LEAD_PS = 5000
 RAMP_CORNERS_PS = range(0, 7000, 1000)
+TURN_ON_PS = range(0, 2_500_000, 10_000)
+GAP_PS = 500                    # least distance of a turn-on corner from an edge's
 TICKS = 1440
 SLOT = 48
 PERIODS = 35
@@ -51,8 +57,15 @@ def corners():
     clock = 2 * HALF_PERIOD_PS
     origin = first_tick_ps() + COSIM_DELAY_PS
     offsets = (-LEAD_PS, *RAMP_CORNERS_PS)
-    return [origin + (period * TICKS + tick) * clock + offset
-            for period in range(PERIODS) for tick in edge_ticks() for offset in offsets]
+    times = {origin + (period * TICKS + tick) * clock + offset
+             for period in range(PERIODS) for tick in edge_ticks() for offset in offsets}
+    edges = sorted(times)
+    for offset in TURN_ON_PS:
+        time = origin + offset
+        near = bisect.bisect_left(edges, time - GAP_PS)
+        if near == len(edges) or edges[near] > time + GAP_PS:
+            times.add(time)
+    return sorted(times)
 
 
 def deck(times):

@@ -25,6 +25,10 @@ Bcmn   vgn    0   I = 1m*((v(vgp)+v(vgn))/2 - v(vdda) + 1.0)
 
 * ---- integrator and comparator load ----------------------------------------
 Xdut   vdda 0 ib pd rst phi vgp vgn outp outn integrator
+XCbop outp 0 cparasitic c=2.5p
+XCbon outn 0 cparasitic c=2.5p
+XCbgp vgp 0 cparasitic c=50f
+XCbgn vgn 0 cparasitic c=50f
 Cinp   outp   0   50f
 Cinn   outn   0   50f
 
@@ -214,6 +218,8 @@ CbHn  xbc.xn  0  1e-18
 * node to ground the operating point at ss_cold fell back to the transient
 * one and found the gm replicas in another state (a CMFB margin of 414 deg).
 .options rshunt=1e12
+* KLU, as in the whole-macro decks.
+.options klu
 
 .nodeset v(g_ap)={vdd-1.15} v(g_an)={vdd-1.15} v(g_bp)={vdd-1.15} v(g_bn)={vdd-1.15}
 +        v(g_cp)={vdd-1.15} v(g_cn)={vdd-1.15} v(g_lp)={vdd-1.15} v(g_ln)={vdd-1.15}

@@ -88,6 +88,13 @@ XCw_vgp   vg_p    vss  cparasitic c=40f
 XCw_vgn   vg_n    vss  cparasitic c=40f
 XCw_intp  int_p   vss  cparasitic c=60f
 XCw_intn  int_n   vss  cparasitic c=60f
+
+* The integrator is simulated from its schematic, so the bottom plates of its
+* drawn C_int and its virtual-ground wiring are estimated here.
+XCb_intp  int_p   vss  cparasitic c=2.5p
+XCb_intn  int_n   vss  cparasitic c=2.5p
+XCb_vgp   vg_p    vss  cparasitic c=50f
+XCb_vgn   vg_n    vss  cparasitic c=50f
 XCw_chop  chop_h  vss  cparasitic c=30f
 XCw_chopb chop_hb vss  cparasitic c=30f
 XCw_blk   blank_h vss  cparasitic c=80f

@@ -13,10 +13,6 @@ Xota vdda vss ib pd pdb vgp vgn outp outn cmfb ota
 * sits on the low-impedance OTA outputs.
 XC1  vgp    outn   cap_cmim   w=408.2u l=408.2u $ 250 pF, 174 pC is 0.77 V at ff_hot and bcs
 XC2  vgn    outp   cap_cmim   w=408.2u l=408.2u $ 250 pF
-XCW1 outp   vss    cparasitic c=2.5p            $ C_int bottom plate
-XCW2 outn   vss    cparasitic c=2.5p            $ C_int bottom plate
-XCW3 vgp    vss    cparasitic c=50f
-XCW4 vgn    vss    cparasitic c=50f
 
 * ---- control inverters ------------------------------------------------------
 XM1  pdb    pd     vss    vss    sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u

@@ -8,11 +8,11 @@ heiss-phase design review of the plan
 The plan was reviewed before any circuit was designed, by reviewers who had
 only the requirements, the plan, the locked limits and the tool notes. A
 second reading of the plan and the specification added DR-15 to DR-18, a
-reading of the first circuit's netlists and benches added DR-19 to DR-22, and
-its failure notes added DR-23. The table below keeps each finding with its
-failing case, its severity, the fix and the test or run that covers it.
-"Pending" names the part of the project that will carry the test and stands
-in signoff/pending until then.
+reading of the first circuit's netlists and benches added DR-19 to DR-22,
+its failure notes added DR-23, and the drawn integrator added DR-24. The
+table below keeps each finding with its failing case, its severity, the fix
+and the test or run that covers it. "Pending" names the part of the project
+that will carry the test and stands in signoff/pending until then.
 
 .. list-table::
    :header-rows: 1
@@ -232,6 +232,17 @@ in signoff/pending until then.
        (benches/stability.spice), at least 45 degrees on each side: 82.6,
        83.2 and 82.0 degrees integrating, 81.9, 82.6 and 81.2 degrees
        blanked at tt, ss_cold and ff_hot (signoff sim at commit c236802).
+   * - DR-24
+     - The two C_int of 250 pF are 0.333 mm² of MIM. The kit's DRC deck
+       recommends at most 0.1748 mm² of MIM on a whole chip (MIM.gR), and
+       the drawn integrator alone has 0.335 mm². The 165 pF of DR-22's
+       first fix would still need 0.22 mm².
+     - Serious
+     - Open. The swing rows fix the charge per volt, so C_int can only
+       shrink with the charge that reaches it: a current divider at the gm
+       output or a lower Gm, each weighed against gm_noise and the swing
+       rows, or a denser capacitor for part of C_int.
+     - drc of signoff/integrator.toml (MIM.gR), pending with this reason.
 
 2 Cases checked and not adopted
 ===============================

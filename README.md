@@ -120,6 +120,9 @@ make layout_chopper      # the merged chopper drawn in Magic, build/layout/chopp
 make layout_chopper_png  # doc/layout_chopper.png from that GDS
 make layout_gm           # the transconductor drawn in Magic, build/layout/gm.gds
 make layout_gm_png       # doc/layout_gm.png from that GDS
+make layout_integrator      # the integrator and its OTA drawn in Magic, build/layout/integrator.gds
+make layout_integrator_png  # doc/layout_integrator.png from that GDS
+make crossed  # the block benches at the crossed corners, outside CI
 make datasheet_plots  # the datasheet's model curve and gm noise plots at tt
 ```
 
@@ -168,16 +171,30 @@ signoff/chopper.toml. That configuration judges the drawn chopper alone:
 DRC in the kit's KLayout decks, LVS against cells/chopper.spice, and the
 on-resistance of its four chopping switches on the extracted netlist at the
 three locked corners. At commit d6dfab3 it passed, with 5.04 kohm at
-ss_cold against 10 kohm (doc/chopper_layout.rst). heiss_phase.toml still
-simulates the chopper's schematic.
+ss_cold against 10 kohm (doc/chopper_layout.rst). A planted layout slip
+(tests/faults/chopper_crossed_track.patch) shorts the two outputs and is
+caught by LVS.
 
 `make layout_gm` draws the transconductor the same way (layout/gm.tcl, then
 layout/rhigh_marks.py for the marks that Magic leaves off rhigh), and
 signoff/gm.toml judges it alone: DRC, LVS against cells/gm.spice, and the
 output resistance per side on the extracted netlist. At commit b806f08 it
 passed, with 1501 Mohm at ss_cold against 100 Mohm (doc/gm_layout.rst).
-Its isolboxes are drawn but not in the netlist, and heiss_phase.toml still
-simulates the gm's schematic.
+Its isolboxes are drawn but not in the netlist, since signoff knows no
+isolbox device (signoff/pending).
+
+`make layout_integrator` draws the integrator with its OTA
+(layout/integrator.tcl), and signoff/integrator.toml judges it alone: DRC,
+LVS against cells/integrator.spice, and C_int on the extracted netlist. Each
+C_int is 200 MIM units in a common-centroid array. The two C_int need twice
+the MIM area that the kit's deck recommends for a whole chip (MIM.gR, design
+review DR-24), which keeps that configuration open.
+
+heiss_phase.toml simulates the drawn gm and chopper from their extraction
+(capacitance only). The integrator stays a schematic there, with its
+bottom-plate and wiring loads estimated in cells/heiss_phase.spice and in
+the benches that hold it, because its extraction made the offset pump and
+stability decks run past their limits (signoff/pending).
 
 `.ci/run` installs the Python packages, checks the flow's tools, and runs
 `make test`.
