@@ -9,7 +9,7 @@ PYTHON   ?= python3
 
 COSIM_SOURCES := tb/heiss_cosim.sv rtl/heiss_ctrl.sv
 
-.PHONY: all rtl logic logic_long decisions edges flow layout_png layout_chopper layout_chopper_png loop accuracy datasheet_plots test clean
+.PHONY: all rtl logic logic_long decisions edges flow layout_png layout_chopper layout_chopper_png loop accuracy crossed datasheet_plots test clean
 
 all: rtl
 
@@ -110,6 +110,39 @@ accuracy: rtl
 	signoff sim $(BUILD)/heiss_phase_accuracy.toml settle_tight --corner tt --samples 0; wait
 	$(PYTHON) benches/settle_compare.py $(ACCURACY).sim.settle/spec/settle/tt/run.log \
 	    $(ACCURACY).sim.settle_tight/spec/settle_tight/tt/run.log
+
+# ----------------------------------------------------------------------------
+# Block benches at the crossed corners
+# ----------------------------------------------------------------------------
+
+# Each block's shortest bench that a row judges, at the four corners of
+# benches/crossed_corners.toml, added to copies of both configurations. The
+# included limits keep their own corners, and --corner runs every row at the
+# crossed ones. Outside CI; the result is recorded in doc/run_record.rst.
+CROSSED         := $(BUILD)/crossed
+CROSSED_CORNERS := ss_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs
+CROSSED_BENCHES := drive sink_rout gm_dc noise startup pd model offset_pump
+CROSSED_JOBS    ?= 2
+
+crossed: rtl
+	mkdir -p $(CROSSED)
+	{ git rev-parse --short HEAD; \
+	  test -z "$$(git status --porcelain -- cells benches model signoff)" || echo "with local changes"; \
+	} > $(CROSSED)/commit.txt
+	cat $(CONFIG) benches/crossed_corners.toml > $(CROSSED)/heiss_phase.toml
+	cat signoff/chopper.toml benches/crossed_corners.toml > $(CROSSED)/chopper.toml
+	status=0; \
+	for bench in $(CROSSED_BENCHES); do \
+	    signoff sim $(CROSSED)/heiss_phase.toml $$bench --corner $(CROSSED_CORNERS) \
+	        -j $(CROSSED_JOBS) --out $(CROSSED)/$$bench || status=1; \
+	done; \
+	signoff sim $(CROSSED)/chopper.toml chopper_ron --schematic --corner $(CROSSED_CORNERS) \
+	    -j $(CROSSED_JOBS) --out $(CROSSED)/chopper_ron || status=1; \
+	echo "crossed corners, commit $$(head -1 $(CROSSED)/commit.txt)"; \
+	for bench in $(CROSSED_BENCHES) chopper_ron; do \
+	    echo; echo "$$bench"; cat $(CROSSED)/$$bench/spec/table.md || status=1; \
+	done; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Datasheet plots
