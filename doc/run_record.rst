@@ -563,3 +563,199 @@ The loop has a dominant pole near 2.5 kHz and crosses 0 dB once. At tt with the 
 project, with XMH1's gate cut from bp and driven through 1 F and 1e9 H, read
 1.080 MHz and 82.6 degrees at tt against the bench's 1.075 MHz and 82.57
 degrees.
+
+8 Crossed corners
+=================
+
+The locked corners pair slow devices with cold, low supply and the passives
+at wcs, and fast devices with hot, high supply and bcs. ``make crossed`` runs
+each block's shortest bench that a row judges at four crossings of the same
+ranges that the locked set leaves out. The corners are defined in
+benches/crossed_corners.toml and listed below. The core supply follows the
+process, because the level-up is hardest with 1.08 V at its input against
+3.6 V on slow devices, which the first corner holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - vdda
+     - Temperature
+     - rsil, cmim, HBT
+     - vcore
+   * - ss_cold_3v6
+     - ss
+     - 3.6 V
+     - -20 C
+     - wcs
+     - 1.08 V
+   * - ff_hot_3v0
+     - ff
+     - 3.0 V
+     - 85 C
+     - bcs
+     - 1.32 V
+   * - ss_cold_bcs
+     - ss
+     - 3.0 V
+     - -20 C
+     - bcs
+     - 1.08 V
+   * - ff_hot_wcs
+     - ff
+     - 3.6 V
+     - 85 C
+     - wcs
+     - 1.32 V
+
+The target appends these corners to copies of signoff/heiss_phase.toml and
+signoff/chopper.toml in build/crossed. The copies keep the include of the
+locked limits, so the locked corners stay as they are and ``signoff sim
+--corner`` judges every row of each bench at the crossed corners. The
+benches are drive and sink_rout for the sinks, gm_dc and noise for the
+transconductor, startup for the bias block, pd for power-down, offset_pump
+for the integrator, the model bench, and chopper_ron of the chopper's own
+configuration on its schematic. offset_pump is the integrator's shortest
+bench with a row (12 to 14 minutes a run here), and it runs the gm, chopper
+and integrator together through five drive periods of blanking. The comparator and the level-up have no bench of their own in a
+configuration. The model bench runs the comparator's deck, whose strobe
+passes through a level-up, and it printed comp_errors = 0 and a decision of
+2.4 to 2.8 ns at every crossed corner. The drive bench ran its 30 samples at
+each corner, as its row asks.
+
+``make crossed`` ran commit 71c100f, schematic, one ngspice thread a run and
+two runs at a time, beside six other simulations on the machine. The table
+gives each row's worst figure at each corner as signoff printed it
+(build/crossed/BENCH/spec/table.md and values.csv).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Row
+     - Limit
+     - ss_cold_3v6
+     - ff_hot_3v0
+     - ss_cold_bcs
+     - ff_hot_wcs
+     - Result
+   * - drive
+     - drive_regulation (%)
+     - at most 1
+     - 0.00093
+     - 0.00092
+     - 0.00091
+     - 0.00097
+     - met
+   * - sink_rout
+     - sense_rout (Mohm)
+     - at least 10
+     - 48.98
+     - 40.53
+     - 47.59
+     - 43.37
+     - met
+   * - gm_dc
+     - gm_delta (ppm)
+     - at most 100
+     - 134.3
+     - 255.0
+     - 140.0
+     - 960.8
+     - missed at all four
+   * - gm_dc
+     - gm_rout (Mohm)
+     - at least 100
+     - 1938
+     - 1689
+     - 1438
+     - 1694
+     - met
+   * - noise
+     - gm_noise (nV/rtHz)
+     - at most 12
+     - 9.049
+     - 11.65
+     - 8.738
+     - 14.55
+     - missed at ff_hot_wcs
+   * - startup
+     - bias_startup (us)
+     - at most 100
+     - 9.875
+     - 9.882
+     - 9.845
+     - 9.831
+     - met
+   * - pd
+     - pd_current (uA)
+     - at most 2
+     - 0.0029
+     - 0.0112
+     - 0.0024
+     - 0.0158
+     - met
+   * - model
+     - resolution (mdeg)
+     - at most 3
+     - 0.498
+     - 0.427
+     - 0.490
+     - 0.481
+     - met, stretch met
+   * - model
+     - model_curve (deg)
+     - at most 0.25
+     - 0.231
+     - 0.262
+     - 0.261
+     - 0.551
+     - missed at three
+   * - offset_pump
+     - ota_offset_pump (mdeg/mV)
+     - at most 8
+     - 4.22
+     - 4.42
+     - 10.66
+     - 4.63
+     - missed at ss_cold_bcs
+   * - chopper_ron
+     - chopper_ron (kohm)
+     - at most 10
+     - 3.69
+     - 4.33
+     - 5.04
+     - 3.05
+     - met
+
+The transconductor misses at ff_hot_wcs, where only the passives differ
+from ff_hot. rsil at wcs and 85 C raises each degeneration resistor and
+lowers Gm from 0.265 to 0.234 mS. The top source's own rsil then drops
+0.254 V, and with the drive off (input common mode vdda - 0.15 V) XMP1 is
+left with 0.137 V from source to drain, against 0.249 V at ff_hot_3v0
+(operating point printed by gm_dc). The top source near triode gives the
+Gm step of 961 ppm and the noise of 14.55 nV/rtHz with the drive off. With
+the drive on the noise still reads 12.08 nV/rtHz. A .noise run of the noise
+bench's deck at ff_hot_wcs with the drive on, with its control block changed
+to print each device's share (build/crossed/scratch_noise, not part of the
+project), put the largest input-referred shares at 5.3 nV/rtHz for each
+degeneration resistor, 4.7 for each pair device and 3.8 for each top-source
+resistor. A mend trades the degeneration and the top source's drop against
+the pair's headroom at ss_cold and the noise at every corner, so it is not
+a size change in one block, and the gm is also being drawn. Both misses are
+listed in signoff/pending (crossed_gm_noise, crossed_gm_delta).
+
+The model takes the Gm step into its error terms. At ff_hot_wcs it reads
+0.104 degrees for the Gm step, a tracked-error estimate of 0.285 degrees
+against 0.13 to 0.16 degrees at the other corners, and the curve error of
+0.551 degrees. These are model figures, not the loop row, which is judged on
+transistors. model_curve is listed as crossed_model_curve.
+
+offset_pump reads 10.66 mdeg/mV at ss_cold_bcs against 4.22 to 4.63 at the
+other crossed corners and 5.15 at ss_cold. There Gm rises to 0.345 mS and
+C_int falls to 225 pF, so the bench's fixed 10 mV baseline leaves the
+integrator at -0.58 V instead of -0.43 V, and the drift that depends on the
+OTA offset grows 2.8 times while the gain that the figure is divided by
+grows 1.37 times. The cause is not yet found, so the miss is listed as
+crossed_ota_offset_pump.

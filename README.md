@@ -113,6 +113,7 @@ make test      # controller and measurement tests, the pending list, signoff run
 make logic     # the controller's self-checking bench in Icarus, about a minute
 make loop      # the loop at tt, 45, 44 and 46 degrees, run to their end
 make accuracy  # the loop decks' simulator settings against a tight run
+make crossed   # each block's shortest bench at the crossed corners
 make flow      # the controller through the OpenROAD flow, with its figures
 make layout_png  # doc/controller_layout.png from the last make flow
 make layout_chopper      # the merged chopper drawn in Magic, build/layout/chopper.gds
@@ -127,6 +128,15 @@ loop after 5 minutes in CI. `python3 doc/plot_loop.py RUN_FOLDER` then draws
 doc/loop_tt.png from the run's trace (it needs matplotlib). `make accuracy`
 runs the first three decisions twice, with the loop decks' settings and with
 trtol 1 and a 10 ns maximum step, and prints the difference.
+
+`make crossed` runs each block's shortest bench that a row judges at four
+corners that the locked set leaves out: ss at -20 C and 3.6 V, ff at 85 C
+and 3.0 V, and the two locked extremes with the passives (rsil, cmim, HBT)
+at the opposite extreme to the transistors. The corners are in
+benches/crossed_corners.toml, added to copies of both configurations in
+build/crossed, and the rows of each bench are judged at them. It takes about an hour on
+two cores and prints each bench's table; the result is in
+doc/run_record.rst.
 
 The datasheet is doc/datasheet.rst. `make datasheet_plots` runs the model
 bench and a .noise sweep of the gm (benches/noise_spectrum.spice, through a
