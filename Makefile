@@ -118,7 +118,8 @@ accuracy: rtl
 # Each block's shortest bench that a row judges, at the four corners of
 # benches/crossed_corners.toml, added to copies of both configurations. The
 # included limits keep their own corners, and --corner runs every row at the
-# crossed ones. Outside CI; the result is recorded in doc/run_record.rst.
+# crossed ones. A missed row makes the target fail after every table is
+# printed. Outside CI; the result is recorded in doc/run_record.rst.
 CROSSED         := $(BUILD)/crossed
 CROSSED_CORNERS := ss_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs
 CROSSED_BENCHES := drive sink_rout gm_dc noise startup pd model offset_pump

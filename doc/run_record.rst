@@ -201,7 +201,7 @@ on a lone chop edge at the 47-degree reference, where the short's NAND
 stack reached -0.68 V (doc/failures.rst 4.13).
 
 3.3 Commit dab58f2, C_int 250 pF and a 100 ns maximum step
----------------------------------------------------------
+----------------------------------------------------------
 
 Commits 1cf18b0 to dab58f2 changed C_int to 250 pF, loaded the chopper's
 stack nodes with pMOS gates, took the sink codes from the trim search and
@@ -568,9 +568,9 @@ degrees.
 =================
 
 The locked corners pair slow devices with cold, low supply and the passives
-at wcs, and fast devices with hot, high supply and bcs. ``make crossed`` runs
-each block's shortest bench that a row judges at four crossings of the same
-ranges that the locked set leaves out. The corners are defined in
+at wcs, and fast devices with hot, high supply and bcs. ``make crossed``
+runs each block's shortest bench that a row judges at four crossings of the
+same ranges that the locked set leaves out. The corners are defined in
 benches/crossed_corners.toml and listed below. The core supply follows the
 process, because the level-up is hardest with 1.08 V at its input against
 3.6 V on slow devices, which the first corner holds.
@@ -618,16 +618,19 @@ transconductor, startup for the bias block, pd for power-down, offset_pump
 for the integrator, the model bench, and chopper_ron of the chopper's own
 configuration on its schematic. offset_pump is the integrator's shortest
 bench with a row (12 to 14 minutes a run here), and it runs the gm, chopper
-and integrator together through five drive periods of blanking. The comparator and the level-up have no bench of their own in a
-configuration. The model bench runs the comparator's deck, whose strobe
-passes through a level-up, and it printed comp_errors = 0 and a decision of
-2.4 to 2.8 ns at every crossed corner. The drive bench ran its 30 samples at
-each corner, as its row asks.
+and integrator together through five drive periods of blanking. The
+comparator and the level-up have no bench of their own in a configuration.
+The model bench runs the comparator's deck, whose strobe passes through a
+level-up, and it printed comp_errors = 0 and a decision of 2.4 to 2.8 ns at
+every crossed corner. The drive bench ran its 30 samples at each corner, as
+its row asks.
 
 ``make crossed`` ran commit 71c100f, schematic, one ngspice thread a run and
 two runs at a time, beside six other simulations on the machine. The table
 gives each row's worst figure at each corner as signoff printed it
-(build/crossed/BENCH/spec/table.md and values.csv).
+(build/crossed/BENCH/spec/table.md and values.csv). The target prints every
+table and then exits non-zero, because signoff sim does so for a missed
+row, and at this commit it did.
 
 .. list-table::
    :header-rows: 1
@@ -729,22 +732,59 @@ gives each row's worst figure at each corner as signoff printed it
      - 3.05
      - met
 
-The transconductor misses at ff_hot_wcs, where only the passives differ
-from ff_hot. rsil at wcs and 85 C raises each degeneration resistor and
-lowers Gm from 0.265 to 0.234 mS. The top source's own rsil then drops
-0.254 V, and with the drive off (input common mode vdda - 0.15 V) XMP1 is
-left with 0.137 V from source to drain, against 0.249 V at ff_hot_3v0
-(operating point printed by gm_dc). The top source near triode gives the
-Gm step of 961 ppm and the noise of 14.55 nV/rtHz with the drive off. With
-the drive on the noise still reads 12.08 nV/rtHz. A .noise run of the noise
-bench's deck at ff_hot_wcs with the drive on, with its control block changed
-to print each device's share (build/crossed/scratch_noise, not part of the
-project), put the largest input-referred shares at 5.3 nV/rtHz for each
-degeneration resistor, 4.7 for each pair device and 3.8 for each top-source
-resistor. A mend trades the degeneration and the top source's drop against
-the pair's headroom at ss_cold and the noise at every corner, so it is not
-a size change in one block, and the gm is also being drawn. Both misses are
-listed in signoff/pending (crossed_gm_noise, crossed_gm_delta).
+The stability bench is not part of the target. It was run at the two
+crossings where cmim is at bcs and the devices are at either extreme, with
+``signoff sim build/crossed/heiss_phase.toml stability --corner
+ff_hot_3v0,ss_cold_bcs -j 2`` after ``make crossed``, at the same commit.
+Each run took about 22 minutes. Every stability row was met, as the table
+shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ff_hot_3v0
+     - ss_cold_bcs
+   * - ota_phase_margin (deg)
+     - at least 60
+     - 91.58
+     - 91.52
+   * - cmfb_phase_margin (deg)
+     - at least 45
+     - 80.10
+     - 75.94
+   * - cm_settling (us)
+     - at most 50
+     - 36.87
+     - 33.85
+   * - booster_phase_margin_int (deg)
+     - at least 45
+     - 82.00
+     - 82.47
+   * - booster_phase_margin_blank (deg)
+     - at least 45
+     - 81.20
+     - 81.62
+
+The transconductor misses at ff_hot_wcs, where only the passives differ from
+ff_hot. Every cell and bench of 71c100f is as at 65bb8dc, whose CI run gives
+the locked figures here. rsil at wcs and 85 C raises each degeneration
+resistor and lowers Gm from 0.265 to 0.234 mS. The top source's own rsil
+then drops 0.254 V, and with the drive off (input common mode vdda - 0.15 V)
+XMP1 is left with 0.137 V from source to drain, against 0.249 V at
+ff_hot_3v0 and at ff_hot in the CI run of 65bb8dc (operating points printed
+by gm_dc). The top source near triode gives the Gm step of 961 ppm and the
+noise of 14.55 nV/rtHz with the drive off. With the drive on the noise still
+reads 12.08 nV/rtHz. A .noise run of the noise bench's deck at ff_hot_wcs
+with the drive on, with its control block changed to print each device's
+share (build/crossed/scratch_noise, not part of the project), put the
+largest input-referred shares at 5.3 nV/rtHz for each degeneration resistor,
+4.7 for each pair device and 3.8 for each top-source resistor. A mend trades
+the degeneration and the top source's drop against the pair's headroom at
+ss_cold and the noise at every corner, so it is not a size change in one
+block, and the gm is also being drawn. Both misses are listed in
+signoff/pending (crossed_gm_noise, crossed_gm_delta).
 
 The model takes the Gm step into its error terms. At ff_hot_wcs it reads
 0.104 degrees for the Gm step, a tracked-error estimate of 0.285 degrees
@@ -753,9 +793,41 @@ against 0.13 to 0.16 degrees at the other corners, and the curve error of
 transistors. model_curve is listed as crossed_model_curve.
 
 offset_pump reads 10.66 mdeg/mV at ss_cold_bcs against 4.22 to 4.63 at the
-other crossed corners and 5.15 at ss_cold. There Gm rises to 0.345 mS and
-C_int falls to 225 pF, so the bench's fixed 10 mV baseline leaves the
-integrator at -0.58 V instead of -0.43 V, and the drift that depends on the
-OTA offset grows 2.8 times while the gain that the figure is divided by
-grows 1.37 times. The cause is not yet found, so the miss is listed as
-crossed_ota_offset_pump.
+other crossed corners and 5.15 at ss_cold in the CI run of 65bb8dc. Gm rises
+to 0.345 mS and C_int falls to 225 pF there, so the bench's fixed 10 mV
+baseline leaves the integrator at -0.58 V instead of -0.43 V. Four runs of
+the same bench outside the target, at the same commit, apportion the rise.
+Two set the baseline with --at base so that each corner held the other's
+integrator state. The bench takes its gain from a 10 mV baseline, so their
+printed figures were scaled by base / 10 mV by hand. Two more ran ss_cold
+with only rsil or only cmim at bcs, from a second copy of the configuration
+(build/crossed/diag.toml). The table lists the four.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - State at the start of the window
+     - Printed (mdeg/mV)
+     - Scaled (mdeg/mV)
+   * - ss_cold_bcs, 7.47 mV baseline
+     - -0.436 V
+     - 11.24
+     - 8.39
+   * - ss_cold, 13.4 mV baseline
+     - -0.580 V
+     - 4.36
+     - 5.84
+   * - ss_cold, rsil at bcs
+     - -0.458 V
+     - 13.48
+     - 13.48
+   * - ss_cold, cmim at bcs
+     - -0.505 V
+     - 4.39
+     - 4.39
+
+The rise follows rsil at bcs, the gm's resistors being the only rsil and
+rhigh in the chain, and not the integrator's state or cmim. Which of the
+gm's resistors moves the pumped charge was not found, so the miss is listed
+as crossed_ota_offset_pump.

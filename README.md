@@ -134,9 +134,9 @@ corners that the locked set leaves out: ss at -20 C and 3.6 V, ff at 85 C
 and 3.0 V, and the two locked extremes with the passives (rsil, cmim, HBT)
 at the opposite extreme to the transistors. The corners are in
 benches/crossed_corners.toml, added to copies of both configurations in
-build/crossed, and the rows of each bench are judged at them. It takes about an hour on
-two cores and prints each bench's table; the result is in
-doc/run_record.rst.
+build/crossed, and the rows of each bench are judged at them. It took 41
+minutes on two cores at commit 71c100f and prints each bench's table; the
+result is in doc/run_record.rst.
 
 The datasheet is doc/datasheet.rst. `make datasheet_plots` runs the model
 bench and a .noise sweep of the gm (benches/noise_spectrum.spice, through a
