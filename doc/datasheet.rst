@@ -542,9 +542,13 @@ layout fault does not exist yet. The specification asks for the tracked
 phase error, the power-down current and the gm noise on the extracted core,
 and those rows stand on the schematic alone until the layout exists. The
 gm's isolbox diodes are left out of its netlist, because ngspice stops at
-the loop benches' co-simulation events with them. The block benches have
-not been run at the crossed corners of the specification's ranges. For the
-controller, the kit's full DRC deck has not been run on its routed layout.
+the loop benches' co-simulation events with them. At the crossed corners of
+the specification's ranges (make crossed at commit 71c100f, run record,
+section 8) the gm noise reads 14.55 nV/rtHz at ff, 85 C and 3.6 V with the
+passives at wcs, and the offset pump 10.66 mdeg/mV at ss, -20 C and 3.0 V
+with the passives at bcs. Both miss their rows there and are open, as are
+the Gm change and the model curve. For the controller, the kit's full DRC
+deck has not been run on its routed layout.
 
 Mismatch has been run only where a row asks for samples and the bench
 finishes in CI, that is the drive regulation over 30 samples. The 8 samples
