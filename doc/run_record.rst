@@ -629,8 +629,13 @@ its row asks.
 two runs at a time, beside six other simulations on the machine. The table
 gives each row's worst figure at each corner as signoff printed it
 (build/crossed/BENCH/spec/table.md and values.csv). The target prints every
-table and then exits non-zero, because signoff sim does so for a missed
-row, and at this commit it did.
+table and then exits non-zero, because signoff sim does so for a missed row,
+and at this commit it did. Commit f6d4a97 brought in the drawn gm and
+integrator, which heiss_phase.toml does not yet simulate, and their
+schematics changed only in comments and in the gm's 6 pF lag capacitor, now
+nine cmim devices of the same total area. At f6d4a97 gm_dc and noise at the
+four corners, the model bench at ff_hot_wcs and offset_pump at ss_cold_bcs
+gave the same figures (10.66 mdeg/mV, 0.551 degrees).
 
 .. list-table::
    :header-rows: 1
