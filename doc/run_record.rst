@@ -201,7 +201,7 @@ on a lone chop edge at the 47-degree reference, where the short's NAND
 stack reached -0.68 V (doc/failures.rst 4.13).
 
 3.3 Commit dab58f2, C_int 250 pF and a 100 ns maximum step
----------------------------------------------------------
+----------------------------------------------------------
 
 Commits 1cf18b0 to dab58f2 changed C_int to 250 pF, loaded the chopper's
 stack nodes with pMOS gates, took the sink codes from the trim search and
@@ -563,3 +563,276 @@ The loop has a dominant pole near 2.5 kHz and crosses 0 dB once. At tt with the 
 project, with XMH1's gate cut from bp and driven through 1 F and 1e9 H, read
 1.080 MHz and 82.6 degrees at tt against the bench's 1.075 MHz and 82.57
 degrees.
+
+8 Crossed corners
+=================
+
+The locked corners pair slow devices with cold, low supply and the passives
+at wcs, and fast devices with hot, high supply and bcs. ``make crossed``
+runs each block's shortest bench that a row judges at four crossings of the
+same ranges that the locked set leaves out. The corners are defined in
+benches/crossed_corners.toml and listed below. The core supply follows the
+process, because the level-up is hardest with 1.08 V at its input against
+3.6 V on slow devices, which the first corner holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - vdda
+     - Temperature
+     - rsil, cmim, HBT
+     - vcore
+   * - ss_cold_3v6
+     - ss
+     - 3.6 V
+     - -20 C
+     - wcs
+     - 1.08 V
+   * - ff_hot_3v0
+     - ff
+     - 3.0 V
+     - 85 C
+     - bcs
+     - 1.32 V
+   * - ss_cold_bcs
+     - ss
+     - 3.0 V
+     - -20 C
+     - bcs
+     - 1.08 V
+   * - ff_hot_wcs
+     - ff
+     - 3.6 V
+     - 85 C
+     - wcs
+     - 1.32 V
+
+The target appends these corners to copies of signoff/heiss_phase.toml and
+signoff/chopper.toml in build/crossed. The copies keep the include of the
+locked limits, so the locked corners stay as they are and ``signoff sim
+--corner`` judges every row of each bench at the crossed corners. The
+benches are drive and sink_rout for the sinks, gm_dc and noise for the
+transconductor, startup for the bias block, pd for power-down, offset_pump
+for the integrator, the model bench, and chopper_ron of the chopper's own
+configuration on its schematic. offset_pump is the integrator's shortest
+bench with a row (12 to 14 minutes a run here), and it runs the gm, chopper
+and integrator together through five drive periods of blanking. The
+comparator and the level-up have no bench of their own in a configuration.
+The model bench runs the comparator's deck, whose strobe passes through a
+level-up, and it printed comp_errors = 0 and a decision of 2.4 to 2.8 ns at
+every crossed corner. The drive bench ran its 30 samples at each corner, as
+its row asks.
+
+``make crossed`` ran commit 71c100f, schematic, one ngspice thread a run and
+two runs at a time, beside six other simulations on the machine. The table
+gives each row's worst figure at each corner as signoff printed it
+(build/crossed/BENCH/spec/table.md and values.csv). The target prints every
+table and then exits non-zero, because signoff sim does so for a missed row,
+and at this commit it did. Commit f6d4a97 brought in the drawn gm and
+integrator, which heiss_phase.toml does not yet simulate, and their
+schematics changed only in comments and in the gm's 6 pF lag capacitor, now
+nine cmim devices of the same total area. At f6d4a97 gm_dc and noise at the
+four corners, the model bench at ff_hot_wcs and offset_pump at ss_cold_bcs
+gave the same figures (10.66 mdeg/mV, 0.551 degrees).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Row
+     - Limit
+     - ss_cold_3v6
+     - ff_hot_3v0
+     - ss_cold_bcs
+     - ff_hot_wcs
+     - Result
+   * - drive
+     - drive_regulation (%)
+     - at most 1
+     - 0.00093
+     - 0.00092
+     - 0.00091
+     - 0.00097
+     - met
+   * - sink_rout
+     - sense_rout (Mohm)
+     - at least 10
+     - 48.98
+     - 40.53
+     - 47.59
+     - 43.37
+     - met
+   * - gm_dc
+     - gm_delta (ppm)
+     - at most 100
+     - 134.3
+     - 255.0
+     - 140.0
+     - 960.8
+     - missed at all four
+   * - gm_dc
+     - gm_rout (Mohm)
+     - at least 100
+     - 1938
+     - 1689
+     - 1438
+     - 1694
+     - met
+   * - noise
+     - gm_noise (nV/rtHz)
+     - at most 12
+     - 9.049
+     - 11.65
+     - 8.738
+     - 14.55
+     - missed at ff_hot_wcs
+   * - startup
+     - bias_startup (us)
+     - at most 100
+     - 9.875
+     - 9.882
+     - 9.845
+     - 9.831
+     - met
+   * - pd
+     - pd_current (uA)
+     - at most 2
+     - 0.0029
+     - 0.0112
+     - 0.0024
+     - 0.0158
+     - met
+   * - model
+     - resolution (mdeg)
+     - at most 3
+     - 0.498
+     - 0.427
+     - 0.490
+     - 0.481
+     - met, stretch met
+   * - model
+     - model_curve (deg)
+     - at most 0.25
+     - 0.231
+     - 0.262
+     - 0.261
+     - 0.551
+     - missed at three
+   * - offset_pump
+     - ota_offset_pump (mdeg/mV)
+     - at most 8
+     - 4.22
+     - 4.42
+     - 10.66
+     - 4.63
+     - missed at ss_cold_bcs
+   * - chopper_ron
+     - chopper_ron (kohm)
+     - at most 10
+     - 3.69
+     - 4.33
+     - 5.04
+     - 3.05
+     - met
+
+The stability bench is not part of the target. It was run at the two
+crossings where cmim is at bcs and the devices are at either extreme, with
+``signoff sim build/crossed/heiss_phase.toml stability --corner
+ff_hot_3v0,ss_cold_bcs -j 2`` after ``make crossed``, at the same commit.
+Each run took about 22 minutes. Every stability row was met, as the table
+shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ff_hot_3v0
+     - ss_cold_bcs
+   * - ota_phase_margin (deg)
+     - at least 60
+     - 91.58
+     - 91.52
+   * - cmfb_phase_margin (deg)
+     - at least 45
+     - 80.10
+     - 75.94
+   * - cm_settling (us)
+     - at most 50
+     - 36.87
+     - 33.85
+   * - booster_phase_margin_int (deg)
+     - at least 45
+     - 82.00
+     - 82.47
+   * - booster_phase_margin_blank (deg)
+     - at least 45
+     - 81.20
+     - 81.62
+
+The transconductor misses at ff_hot_wcs, where only the passives differ from
+ff_hot. Every cell and bench of 71c100f is as at 65bb8dc, whose CI run gives
+the locked figures here. rsil at wcs and 85 C raises each degeneration
+resistor and lowers Gm from 0.265 to 0.234 mS. The top source's own rsil
+then drops 0.254 V, and with the drive off (input common mode vdda - 0.15 V)
+XMP1 is left with 0.137 V from source to drain, against 0.249 V at
+ff_hot_3v0 and at ff_hot in the CI run of 65bb8dc (operating points printed
+by gm_dc). The top source near triode gives the Gm step of 961 ppm and the
+noise of 14.55 nV/rtHz with the drive off. With the drive on the noise still
+reads 12.08 nV/rtHz. A .noise run of the noise bench's deck at ff_hot_wcs
+with the drive on, with its control block changed to print each device's
+share (build/crossed/scratch_noise, not part of the project), put the
+largest input-referred shares at 5.3 nV/rtHz for each degeneration resistor,
+4.7 for each pair device and 3.8 for each top-source resistor. A mend trades
+the degeneration and the top source's drop against the pair's headroom at
+ss_cold and the noise at every corner, so it is not a size change in one
+block, and the gm is also being drawn. Both misses are listed in
+signoff/pending (crossed_gm_noise, crossed_gm_delta).
+
+The model takes the Gm step into its error terms. At ff_hot_wcs it reads
+0.104 degrees for the Gm step, a tracked-error estimate of 0.285 degrees
+against 0.13 to 0.16 degrees at the other corners, and the curve error of
+0.551 degrees. These are model figures, not the loop row, which is judged on
+transistors. model_curve is listed as crossed_model_curve.
+
+offset_pump reads 10.66 mdeg/mV at ss_cold_bcs against 4.22 to 4.63 at the
+other crossed corners and 5.15 at ss_cold in the CI run of 65bb8dc. Gm rises
+to 0.345 mS and C_int falls to 225 pF there, so the bench's fixed 10 mV
+baseline leaves the integrator at -0.58 V instead of -0.43 V. Four runs of
+the same bench outside the target, at the same commit, apportion the rise.
+Two set the baseline with --at base so that each corner held the other's
+integrator state. The bench takes its gain from a 10 mV baseline, so their
+printed figures were scaled by base / 10 mV by hand. Two more ran ss_cold
+with only rsil or only cmim at bcs, from a second copy of the configuration
+(build/crossed/diag.toml). The table lists the four.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - State at the start of the window
+     - Printed (mdeg/mV)
+     - Scaled (mdeg/mV)
+   * - ss_cold_bcs, 7.47 mV baseline
+     - -0.436 V
+     - 11.24
+     - 8.39
+   * - ss_cold, 13.4 mV baseline
+     - -0.580 V
+     - 4.36
+     - 5.84
+   * - ss_cold, rsil at bcs
+     - -0.458 V
+     - 13.48
+     - 13.48
+   * - ss_cold, cmim at bcs
+     - -0.505 V
+     - 4.39
+     - 4.39
+
+The rise follows rsil at bcs, the gm's resistors being the only rsil and
+rhigh in the chain, and not the integrator's state or cmim. Which of the
+gm's resistors moves the pumped charge was not found, so the miss is listed
+as crossed_ota_offset_pump.
