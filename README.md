@@ -123,7 +123,6 @@ make layout_gm           # the transconductor drawn in Magic, build/layout/gm.gd
 make layout_gm_png       # doc/layout_gm.png from that GDS
 make layout_integrator      # the integrator and its OTA drawn in Magic, build/layout/integrator.gds
 make layout_integrator_png  # doc/layout_integrator.png from that GDS
-make crossed  # the block benches at the crossed corners, outside CI
 make datasheet_plots  # the datasheet's model curve and gm noise plots at tt
 ```
 
