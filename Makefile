@@ -75,12 +75,12 @@ CHOPPER_GDS := $(BUILD)/layout/chopper.gds
 layout_chopper:
 	mkdir -p $(dir $(CHOPPER_GDS))
 	rm -f $(CHOPPER_GDS)
-	git describe --always --dirty > $(dir $(CHOPPER_GDS))commit.txt 2>/dev/null || echo unknown > $(dir $(CHOPPER_GDS))commit.txt
+	git describe --always --dirty > $(dir $(CHOPPER_GDS))chopper_commit.txt 2>/dev/null || echo unknown > $(dir $(CHOPPER_GDS))chopper_commit.txt
 	CHOPPER_GDS=$(CHOPPER_GDS) magic -dnull -noconsole -rcfile $(MAGICRC) layout/chopper.tcl < /dev/null
 	test -s $(CHOPPER_GDS)
 
 layout_chopper_png: layout_chopper
-	$(LAYOUT_PYTHON) doc/plot_chopper.py $(CHOPPER_GDS) doc/layout_chopper.png
+	$(LAYOUT_PYTHON) doc/plot_block.py chopper 960 600
 
 # ----------------------------------------------------------------------------
 # Transconductor drawn in Magic from the kit's device generators
@@ -98,7 +98,7 @@ layout_gm:
 	$(LAYOUT_PYTHON) layout/rhigh_marks.py $(GM_GDS)
 
 layout_gm_png: layout_gm
-	$(LAYOUT_PYTHON) doc/plot_gm.py $(GM_GDS) doc/layout_gm.png
+	$(LAYOUT_PYTHON) doc/plot_block.py gm 480 960
 
 # ----------------------------------------------------------------------------
 # Integrator and its OTA drawn in Magic from the kit's device generators
@@ -114,7 +114,7 @@ layout_integrator:
 	test -s $(INTEGRATOR_GDS)
 
 layout_integrator_png: layout_integrator
-	$(LAYOUT_PYTHON) doc/plot_integrator.py $(INTEGRATOR_GDS) doc/layout_integrator.png
+	$(LAYOUT_PYTHON) doc/plot_block.py integrator 640 800
 
 # ----------------------------------------------------------------------------
 # Main run: the loop at the typical corner

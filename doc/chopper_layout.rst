@@ -164,4 +164,4 @@ The KLayout decks find no violation in the written GDS.
 =========
 
 doc/layout_chopper.png shows the GDS of commit d6dfab3, drawn by
-doc/plot_chopper.py (`make layout_chopper_png`).
+doc/plot_block.py (`make layout_chopper_png`).

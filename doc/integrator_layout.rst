@@ -143,4 +143,4 @@ KLayout decks find no thick-oxide violation in the written GDS.
 =========
 
 doc/layout_integrator.png shows the GDS of commit 18b365b, drawn by
-doc/plot_integrator.py (`make layout_integrator_png`).
+doc/plot_block.py (`make layout_integrator_png`).
