@@ -536,13 +536,17 @@ Figure 6.1 shows the tracked phase against the drive frequency at tt.
 7 Not yet characterised
 =======================
 
-The transconductor, the merged chopper and the integrator with its OTA have
-not been laid out, so no block has an extracted netlist and the planted
-layout fault does not exist yet. The specification asks for the tracked
-phase error, the power-down current and the gm noise on the extracted core,
-and those rows stand on the schematic alone until the layout exists. The
-gm's isolbox diodes are left out of its netlist, because ngspice stops at
-the loop benches' co-simulation events with them. At the crossed corners of
+The transconductor, the merged chopper and the integrator with its OTA are
+drawn (section 8), but only the chopper is simulated from its extraction in
+the whole-macro configuration. The gm and the integrator stand there as
+schematics with estimated wire loads, because with their extraction the
+offset pump and stability decks ran past their time limits. The
+specification asks for the tracked phase error, the power-down current and
+the gm noise on the extracted core, so those rows hold for the extracted
+chopper with the gm and integrator schematics. The gm's isolbox diodes are
+drawn but left out of its netlist, since the sign-off tool knows no isolbox
+device. The two C_int take twice the MIM area that the kit recommends for a
+whole chip, an open finding of the design review (DR-24). At the crossed corners of
 the specification's ranges (make crossed at commit 71c100f, run record,
 section 8) the gm noise reads 14.55 nV/rtHz at ff, 85 C and 3.6 V with the
 passives at wcs, and the offset pump 10.66 mdeg/mV at ss, -20 C and 3.0 V

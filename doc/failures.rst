@@ -110,6 +110,13 @@ schematic runs.
    periods later, since at ss_cold the gm's common mode had not settled one
    period after reset (18.7 mdeg/mV read at the old window, 5.1 at the new).
 
+2.7 C_int over the chip's MIM area
+   Drawn as 200 units of 28.82 um a side each, the two C_int of 250 pF take
+   0.335 mm² of MIM. The kit's DRC deck recommends at most 0.1748 mm² for a
+   whole chip (MIM.gR), so signoff/integrator.toml stays open on that rule.
+   The swing rows fix C_int's charge per volt, so the charge that reaches
+   C_int has to fall before C_int can (design review, DR-24). Not fixed.
+
 3 Sinks, bias and comparator
 ============================
 
@@ -271,6 +278,31 @@ schematic runs.
    ramp, so the step there is at most 1 ns. The same deck then ran through
    that edge, and a 45 us window at 45 degrees took 4,680 time points
    instead of 4,460 in the same CPU time.
+
+4.15 Extracted gm and integrator in the block decks
+   With the drawn gm, chopper and integrator all taken from their
+   extraction, the wake-up and supply decks at tt reached their end (317.5
+   us and 352.8 uA, 1,632 and 1,673 s of transient analysis time on a loaded
+   machine, against about 1,100 s on the schematic), but the offset pump and
+   stability decks ran past their 30 and 40-minute limits. Both used the
+   default sparse solver; with KLU the offset pump deck still ran past 21
+   CPU minutes, against about 11 with only the chopper extracted, and was
+   stopped. The integrator's extraction holds 408 MIM units, each with its
+   own series resistor and node, and the gm's 81 resistor segments on the
+   kit's r3_cmc model. With the gm and chopper extracted and the integrator
+   a schematic, the offset pump deck still ran past 17 CPU minutes, and the
+   wake-up deck at ff_hot stopped with "timestep too small" at the gm's
+   turn-on, 5.45 us in. heiss_phase.toml now takes only the chopper from
+   its extraction; the two open layout keys are in signoff/pending. The
+   integrator's bottom-plate and wiring loads moved from its schematic,
+   where LVS refuses them as ideal elements, to cells/heiss_phase.spice and
+   to the benches that hold the integrator.
+
+4.16 Turn-on of the extracted gm
+   The ff_hot stop of 4.15 lay in the 50 ns in which the gm's outputs rise by
+   about 1.5 V, where the step had grown to several nanoseconds. Corners
+   every 10 ns for 2.5 us after power-down release (benches/events.py) let
+   the same deck run through its first 8 us in 1,875 time points.
 
 5 Controller
 ============
