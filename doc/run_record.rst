@@ -425,6 +425,58 @@ With the changes the model's own null delays lie at 45.354 and 49.559
 degrees, at ticks 541 and 558; the controller's defaults stay at 541 and
 559.
 
+3.5 Commit e274198, corners through each edge
+--------------------------------------------
+
+At commit 601f0f2 the 44-degree run at tt stopped 18.54 us in, as it did in
+CI (doc/failures.rst 4.14). Commit e274198 adds corners every nanosecond
+through each controller edge's ramp, and the tt runs at 44 and 46 degrees
+were made there with make loop's configuration copy (signoff sim, one
+ngspice thread each). The 45-degree run is the loop deck of the agreement
+bench at commit b6370ee, which differs from e274198 only in the model and
+the configuration. The chopper was a schematic in these runs, and the
+events source did not yet carry the turn-on corners of doc/failures.rst
+4.16. Up to eleven processes shared the eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - n47
+     - Tracked phase
+     - phase_error
+     - Swing per side
+     - CPU
+     - Time points
+   * - tt, 44 deg
+     - 9
+     - 44.125 deg
+     - 0.125 deg
+     - 0.195, 0.187 V
+     - 8,416 s
+     - 370,848
+   * - tt, 46 deg
+     - 24
+     - 46.000 deg
+     - 0.000 deg
+     - 0.198, 0.184 V
+     - 8,462 s
+     - 370,887
+   * - tt, 45 deg (agreement bench)
+     - 16
+     - 45.000 deg
+     - 0.000 deg
+     - from the trace: int_p 1.50 to 1.85 V, int_n 1.50 to 1.84 V
+     - 8,236 s
+     - 371,016
+
+All three ran to their end, about 10,900 time points and 3.5 Newton
+iterations a point for each drive period, and 250 s of transient analysis
+time a period on the loaded machine. The mean steps of int_p - int_n
+under each reference (model.replay.estimate) give 44.16, 46.04 and 45.01
+degrees. The agreement bench's model read n47 = 15 at the same corner,
+44.875 degrees, so agreement_deg = 0.125 against 0.15.
+
 4 Settings against a tight run
 ==============================
 
