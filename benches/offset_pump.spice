@@ -7,9 +7,6 @@ offset_pump: OTA offset pumped through the gm output at blank
 .param vos    = 5m
 .param tick   = 75n
 
-* KLU, as in the whole-macro decks.
-.options klu
-
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------

@@ -218,9 +218,6 @@ CbHn  xbc.xn  0  1e-18
 * node to ground the operating point at ss_cold fell back to the transient
 * one and found the gm replicas in another state (a CMFB margin of 414 deg).
 .options rshunt=1e12
-* KLU, as in the whole-macro decks.
-.options klu
-
 .nodeset v(g_ap)={vdd-1.15} v(g_an)={vdd-1.15} v(g_bp)={vdd-1.15} v(g_bn)={vdd-1.15}
 +        v(g_cp)={vdd-1.15} v(g_cn)={vdd-1.15} v(g_lp)={vdd-1.15} v(g_ln)={vdd-1.15}
 +        v(g_kp)={vdd-1.15} v(g_kn)={vdd-1.15} v(xga.sg)=1 v(xgb.sg)=1 v(xgc.sg)=1

@@ -287,7 +287,12 @@ schematic runs.
    stability decks ran past their 30 and 40-minute limits. Both used the
    default sparse solver; with KLU the offset pump deck still ran past 21
    CPU minutes, against about 11 with only the chopper extracted, and was
-   stopped. The integrator's extraction holds 408 MIM units, each with its
+   stopped. KLU turned out worse on these two decks: with only the chopper
+   extracted the offset pump deck ran past its 30 minutes with it (4.65
+   mdeg/mV in about 11 CPU minutes without), and the stability deck's
+   operating point found the gm replicas in the other state of 4.13 (a
+   CMFB margin of 414 degrees, the replica's common mode 570 mV off), so
+   both decks keep the default solver. The integrator's extraction holds 408 MIM units, each with its
    own series resistor and node, and the gm's 81 resistor segments on the
    kit's r3_cmc model. With the gm and chopper extracted and the integrator
    a schematic, the offset pump deck still ran past 17 CPU minutes, and the
