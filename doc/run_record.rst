@@ -888,3 +888,51 @@ The rise follows rsil at bcs, the gm's resistors being the only rsil and
 rhigh in the chain, and not the integrator's state or cmim. Which of the
 gm's resistors moves the pumped charge was not found, so the miss is listed
 as crossed_ota_offset_pump.
+
+9 Drawn blocks in the whole-macro configuration
+===============================================
+
+The drawn gm, chopper and integrator were each taken from their Magic
+extraction (capacitance only) in a copy of heiss_phase.toml, and the
+benches that hold them were run with signoff sim at tt, one ngspice thread
+a run, beside the loop runs of section 3.5 (up to eleven processes on eight
+cores). The table lists what each combination gave.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted
+     - Bench
+     - Result
+   * - chopper
+     - offset_pump
+     - 4.65 mdeg/mV (4.26 on the schematic), about 11 CPU minutes
+   * - chopper
+     - wakeup, pd, latency
+     - 317.5 us, 0.0028 uA, n47 error 0
+   * - chopper, gm
+     - noise, gm_dc
+     - 10.03 nV/rtHz, 147 ppm of Gm change, 1851 Mohm
+   * - chopper, gm
+     - offset_pump
+     - stopped by hand after 17 CPU minutes
+   * - chopper, gm
+     - wakeup at ff_hot
+     - "timestep too small" 5.45 us in, at the gm's turn-on
+   * - chopper, gm, integrator
+     - wakeup, supply
+     - 317.5 us and 352.8 uA; 1,632 and 1,673 s, 45,364 and 47,250 time points
+   * - chopper, gm, integrator
+     - offset_pump, stability
+     - past their 30 and 40-minute limits
+
+heiss_phase.toml takes the chopper alone from its extraction (doc/failures.rst
+4.15). The integrator's bottom-plate and wiring loads moved to
+cells/heiss_phase.spice and to the benches that hold the integrator, and the
+events source gained the turn-on corners of doc/failures.rst 4.16. With
+that configuration at commit 2422950 the wake-up deck ran to its end at tt,
+ss_cold and ff_hot (317.5 us each; 744 s and 42,201 time points at ff_hot)
+and the supply deck at tt (351.9 uA). The offset pump and stability decks of
+commit 9fd8461 read 4.65 mdeg/mV and, at tt, an OTA margin of 91.4 degrees,
+a CMFB margin of 72.5 degrees, 36.8 us of settling and booster margins of
+82.6 and 81.9 degrees.
