@@ -163,5 +163,5 @@ The KLayout decks find no violation in the written GDS.
 4 Picture
 =========
 
-doc/layout_chopper.png shows the GDS of commit d6dfab3, drawn by
+doc/layout_chopper.png shows the GDS of commit 8d21161, drawn by
 doc/plot_block.py (`make layout_chopper_png`).

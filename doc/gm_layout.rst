@@ -215,5 +215,5 @@ each net's pins stand in its rows, not from the devices.
 4 Picture
 =========
 
-doc/layout_gm.png shows the GDS of commit b806f08, drawn by doc/plot_block.py
+doc/layout_gm.png shows the GDS of commit 8d21161, drawn by doc/plot_block.py
 (`make layout_gm_png`).

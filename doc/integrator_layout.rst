@@ -111,7 +111,7 @@ only).
    * - DRC
      - one rule broken in the kit's KLayout decks, MIM.gR (see below)
    * - LVS
-     - refused, because the schematic holds the four cparasitic wire loads (see below)
+     - refused at that commit, because the schematic held four cparasitic wire loads (see below)
    * - Wiring capacitance
      - 7.35 pF
    * - integrator_cint (at least 165 pF)
@@ -129,11 +129,11 @@ chip. The two capacitors alone need 333,000 um², and even 165 pF a side
 would need 220,000 um², so this rule can only be met by a different C_int or
 capacitor device, not by another drawing.
 
-signoff refuses the cparasitic wire loads XCW1 to XCW4 as ideal elements,
-which no layout can match. They stay in the schematic until the models
-configuration takes the extracted netlist. The same GDS checked against
-cells/integrator.spice without those four lines gives an LVS match of 83
-devices and 10 ports, and the same integrator_cint figures.
+signoff refused the cparasitic wire loads XCW1 to XCW4 of the schematic as
+ideal elements, which no layout can match. The loads have since moved to
+the level above (cells/heiss_phase.spice and the benches that hold the
+integrator), and LVS matches 83 devices and 10 ports with the same
+integrator_cint figures.
 
 Magic reports six CIF warnings while writing the GDS ("parent and child
 disagree on CIF" for the thick-oxide layer along the tap strips). The
@@ -142,5 +142,5 @@ KLayout decks find no thick-oxide violation in the written GDS.
 4 Picture
 =========
 
-doc/layout_integrator.png shows the GDS of commit 18b365b, drawn by
+doc/layout_integrator.png shows the GDS of commit 8d21161, drawn by
 doc/plot_block.py (`make layout_integrator_png`).
