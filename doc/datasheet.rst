@@ -210,18 +210,20 @@ Demodulated baseline at the gm input       +0.0053 mV
 4 Electrical characteristics
 ============================
 
-Every analog figure below comes from a simulation of the schematic
-netlists, with junction areas and estimated wire loads, on one ngspice
-thread. No block has been laid out, so no figure is extracted. Each row
+Every analog figure below comes from a simulation on one ngspice thread
+of the schematic netlists, with junction areas and estimated wire loads,
+and of the drawn chopper's extraction (capacitance only). "schematic" in
+the tables means that every block but the chopper is a schematic. Each row
 names its bench and its run as the README and the run record give them. A
 corner left blank is one at which the row is not judged. Rows marked pending
 are listed in signoff/pending with their reasons, which are repeated here.
 
 The figures of tables 4.1, 4.3 and 4.4 come from the CI run of commit
-65bb8dc, with C_int of 250 pF a side, the chopper's stack nodes loaded and
+e22d83e, with C_int of 250 pF a side, the chopper's stack nodes loaded and
 the sink codes of the trim search. The loop runs of section 7 were made at
-commit dab58f2, the same circuit with the bench reference still on a fixed
-supply.
+commits e274198 and b6370ee (tt) and dab58f2 (ss_cold and ff_hot), all with
+the chopper's schematic, and at dab58f2 with the bench reference still on a
+fixed supply.
 
 4.1 Supply and wake-up
 ----------------------
@@ -234,10 +236,10 @@ decision, and the bias start-up after a supply ramp from zero.
 ==================  =====  =====  =======  =======  =======  ====  ==================================================
 Row                 Min    Max    tt       ss_cold  ff_hot   Unit  Bench and run
 ==================  =====  =====  =======  =======  =======  ====  ==================================================
-supply_current             500    351.5                      uA    supply, schematic, CI run of commit 65bb8dc
-pd_current                 2                        0.0158   uA    pd, schematic, CI run of commit 65bb8dc
-wakeup                     500    317.5    317.5    317.5    us    wakeup, schematic, CI run of commit 65bb8dc
-bias_startup               100    9.91     9.86     9.85     us    startup, schematic, CI run of commit 65bb8dc (the
+supply_current             500    351.9                      uA    supply, schematic, CI run of commit e22d83e
+pd_current                 2                        0.0157   uA    pd, schematic, CI run of commit e22d83e
+wakeup                     500    317.5    317.5    317.5    us    wakeup, schematic, CI run of commit e22d83e
+bias_startup               100    9.91     9.86     9.85     us    startup, schematic, CI run of commit e22d83e (the
                                                                    supply ramp itself is 10 us)
 ==================  =====  =====  =======  =======  =======  ====  ==================================================
 
@@ -261,16 +263,22 @@ macro with the controller in co-simulation.
 Row                   Min    Max    tt       ss_cold  ff_hot   Unit  Bench and run
 ====================  =====  =====  =======  =======  =======  ====  ==================================================
 phase_error                  0.25   pending  pending  pending  deg   loop, schematic. Pending because a run of 34
-                                                                     periods costs about 215 s of CPU per drive
-                                                                     period at tt, about two hours, and stops at its
-                                                                     5-minute CI limit (section 7)
+                                                                     periods costs about 250 s of CPU per drive
+                                                                     period at tt, over two hours, and stops at its
+                                                                     5-minute CI limit. Outside CI 0.000 deg at tt
+                                                                     (b6370ee) and 0.75 deg at ss_cold (dab58f2)
 phase_track                  0.25   pending                    deg   loop, schematic, at 44 and 46 degrees. Pending
-                                                                     for the same reason
+                                                                     for the same reason. Outside CI 0.125 and
+                                                                     0.000 deg (e274198)
 phase_error_mismatch         0.25   pending                    deg   loop, schematic, 8 samples at 3.0 V. Pending
-                                                                     because each sample needs about two hours
+                                                                     because each sample needs over two hours
 integrator_swing_p           0.9    pending  pending  pending  V     loop, schematic. Pending because the loop deck,
-                                                                     which prints it, stops at its CI limit
-integrator_swing_n           0.9    pending  pending  pending  V     loop, schematic. Pending for the same reason
+                                                                     which prints it, stops at its CI limit.
+                                                                     Outside CI 0.195 V at tt (e274198), 0.50 V at
+                                                                     ss_cold (dab58f2)
+integrator_swing_n           0.9    pending  pending  pending  V     loop, schematic. Pending for the same reason.
+                                                                     Outside CI 0.187 V at tt (e274198), 0.49 V at
+                                                                     ss_cold (dab58f2)
 ====================  =====  =====  =======  =======  =======  ====  ==================================================
 
 The loop runs made outside CI are described in section 7.
@@ -289,18 +297,18 @@ review, and the others are rows of the specification.
 Row                 Min    Max    tt       ss_cold  ff_hot   Unit     Bench and run
 ==================  =====  =====  =======  =======  =======  =======  ==============================================
 gm_noise                   12     10.13    9.05     11.65    nV/rtHz  noise, schematic, .noise estimate, CI run of
-                                                                      commit 65bb8dc
-gm_delta                   100    159      89       258      ppm      gm_dc, schematic, CI run of commit 65bb8dc.
+                                                                      commit e22d83e
+gm_delta                   100    159      89       258      ppm      gm_dc, schematic, CI run of commit e22d83e.
                                                                       Pending, missed at tt and ff_hot because the
                                                                       follower's DIBL moves the pair's Vds 3 to
                                                                       4 mV with the drive step
-gm_rout             100           1860     1509     1768     Mohm     gm_dc, schematic, CI run of commit 65bb8dc
-sense_rout          10            47.3     47.6     43.4     Mohm     sink_rout, schematic, CI run of commit 65bb8dc
+gm_rout             100           1860     1509     1768     Mohm     gm_dc, schematic, CI run of commit e22d83e
+sense_rout          10            47.3     47.6     43.4     Mohm     sink_rout, schematic, CI run of commit e22d83e
 drive_regulation           1               0.00091           \%       drive, schematic, code 0, worst of 30
                                                                       mismatch samples (0.00083 to 0.00091 %), CI
-                                                                      run of commit 65bb8dc
-ota_offset_pump            8      4.26     5.15     4.16     mdeg/mV  offset_pump, schematic, CI run of commit
-                                                                      65bb8dc
+                                                                      run of commit e22d83e
+ota_offset_pump            8      4.65     5.52     4.57     mdeg/mV  offset_pump, schematic, CI run of commit
+                                                                      e22d83e
 ==================  =====  =====  =======  =======  =======  =======  ==============================================
 
 ngspice has no periodic noise analysis, so the gm noise is an estimate from
@@ -329,15 +337,15 @@ project's own.
 Row                         Min    Max    tt       ss_cold  ff_hot   Unit  Bench and run
 ==========================  =====  =====  =======  =======  =======  ====  ==========================================
 ota_phase_margin            60            91.4     91.3     91.5     deg   stability, schematic, CI run of commit
-                                                                           65bb8dc
+                                                                           e22d83e
 cmfb_phase_margin           45            72.5     65.3     79.9     deg   stability, schematic, CI run of commit
-                                                                           65bb8dc
+                                                                           e22d83e
 cm_settling                        50     36.8     38.8     35.7     us    stability, schematic, CI run of commit
-                                                                           65bb8dc
+                                                                           e22d83e
 booster_phase_margin_int    45            82.6     83.2     82.0     deg   stability, schematic, CI run of commit
-                                                                           65bb8dc, both sides
+                                                                           e22d83e, both sides
 booster_phase_margin_blank  45            81.9     82.6     81.2     deg   stability, schematic, CI run of commit
-                                                                           65bb8dc, both sides
+                                                                           e22d83e, both sides
 ==========================  =====  =====  =======  =======  =======  ====  ==========================================
 
 The booster loops have a dominant pole near 2.5 kHz and cross 0 dB once. The
@@ -364,14 +372,14 @@ and a 5 % derate early and late. All are judged under the corner name tt.
 ==================  =====  =====  ========  ====  ==========================================================
 Row                 Min    Max    tt        Unit  Bench and run
 ==================  =====  =====  ========  ====  ==========================================================
-logic_bench                0      0               logic, Icarus, CI run of commit 65bb8dc
-logic_reset                0      0               logic, Icarus, CI run of commit 65bb8dc
+logic_bench                0      0               logic, Icarus, CI run of commit e22d83e
+logic_reset                0      0               logic, Icarus, CI run of commit e22d83e
 cosim_latency              0      0               latency, controller and bridges only, CI run of commit
-                                                  65bb8dc
-flow_violations            0      0               flow, CI run of commit 65bb8dc
-setup_slack         0             56.122    ns    flow, CI run of commit 65bb8dc, slow library (1.08 V,
+                                                  e22d83e
+flow_violations            0      0               flow, CI run of commit e22d83e
+setup_slack         0             56.122    ns    flow, CI run of commit e22d83e, slow library (1.08 V,
                                                   125 C)
-hold_slack          0             0.108     ns    flow, CI run of commit 65bb8dc, fast library (1.32 V,
+hold_slack          0             0.108     ns    flow, CI run of commit e22d83e, fast library (1.32 V,
                                                   -40 C)
 ==================  =====  =====  ========  ====  ==========================================================
 
@@ -411,7 +419,7 @@ dout        sampled through two flops on the clock edge that begins tick 1437, 9
 
 The reference edges are run-time inputs. The loop decks' co-simulation
 wrapper sets the falling ticks to 541 and 559, and the loop model puts the
-nulls of the bench wire at ticks 544 and 560 (section 6). Both references
+nulls of the bench wire at ticks 541 and 558 (section 6). Both references
 are high around the period boundary, so a change of reference makes no
 glitch. Each reference keeps its own polarity bit, which flips on every use
 of that reference, so errors that enter with the sign of the sense clock
@@ -471,22 +479,21 @@ Table 6.1 gives the model's rows: the phase resolution at OSR 16384, its
 stretch row, the worst error of the tracked phase from the first-order curve
 atan(f_drive / f_pole) from 0.5 to 2 times the pole, and the agreement of
 the model with the transistors. The figures come from ``signoff sim
-signoff/heiss_phase.toml model`` in the CI run of commit 65bb8dc, on the
-schematic block netlists. The figures of the second table below come from
-the earlier runs of commit 2a8ab53, when C_int was 170 pF and every sink
-was at code 32.
+signoff/heiss_phase.toml model`` in the CI run of commit e22d83e, on the
+schematic block netlists with the drawn chopper's extraction, and so do the
+figures of the second table below.
 
 ===================  =====  =====  ==========  ==========  ==========  ====  ============================================
 Row                  Min    Max    tt          ss_cold     ff_hot      Unit  Bench and run
 ===================  =====  =====  ==========  ==========  ==========  ====  ============================================
 resolution                  3      0.457       0.511       0.417       mdeg  model, schematic block figures, .noise
-                                                                             estimate, CI run of commit 65bb8dc
+                                                                             estimate, CI run of commit e22d83e
 resolution_stretch          1.5    0.457       0.511       0.417       mdeg  model, stretch row, gates nothing
 model_curve                 0.25   0.244       0.256       0.259       deg   model, OSR 16384, CI run of commit
-                                                                             65bb8dc. Missed at ss_cold and ff_hot
-model_agreement             0.15   pending     pending     pending     deg   agreement. Pending, not built because it
-                                                                             compares the model with a loop run on
-                                                                             transistors, which does not finish in CI
+                                                                             e22d83e. Missed at ss_cold and ff_hot
+model_agreement             0.15   pending     pending     pending     deg   agreement. Pending because its loop run
+                                                                             stops at the 5-minute CI limit. Outside
+                                                                             CI 0.125 deg at tt (b6370ee)
 ===================  =====  =====  ==========  ==========  ==========  ====  ============================================
 
 The same runs printed the figures below. The definitions are those of the
@@ -495,30 +502,34 @@ loop model's description, section 3.
 =========================  ==========  ==========  ==========  ====================================================
 Figure                     tt          ss_cold     ff_hot      Meaning
 =========================  ==========  ==========  ==========  ====================================================
-curve_error_short_deg      0.175       0.232       0.435       curve error over 32 periods
-tracked_error_deg          0.125       0.150       0.115       worst error over 32 periods, 44 to 46 degrees
-quantization_deg           0.085       0.085       0.085       the same with exact delays and no other error
-rounding_deg               0.042       0.042       0.042       shift from the delays rounded to a tick
-gm_step_deg                0.002       0.020       0.059       shift from the Gm step with the drive
-comparator_deg             0.0015      0.0019      0.0012      shift from the comparator offset
+curve_error_short_deg      0.271       0.368       0.276       curve error over 32 periods
+tracked_error_deg          0.150       0.140       0.150       worst error over 32 periods, 44 to 46 degrees
+long_error_deg             0.133       0.121       0.123       worst error of a 16384-period conversion, 43.5
+                                                               to 46.5 degrees
+quantization_deg           0.095       0.095       0.105       the same with exact delays and no other error
+rounding_deg               0.084       0.084       0.084       shift from the delays rounded to a tick
+history_deg                0.178       0.179       0.179       shift from the wires' heating carried across the
+                                                               period boundary
+recovery_deg               0.100       0.071       0.141       shift from the drive sinks' recovery after blank
+gm_step_deg                0.00004     0.021       0.053       shift from the Gm step with the drive
+bias_step_deg              0.00001     0.0049      0.0043      shift from the bias step with the drive
+comparator_deg             0.0021      0.0027      0.0016      shift from the comparator offset
 pairing_deg                0.004       0.004       0.004       shift from 0.1 % drive mismatch and 100 uV gm offset
-ota_leak_mdeg_per_mv       0.081       0.115       0.075       leak through the gm output resistance only
-swing_v                    0.065       0.644       1.050       peak integrator swing per side, 32 periods at 45 deg
-baseline_mv                -0.67       8.42        -12.77      sense-demodulated gm input, mean
-signal_mv                  1.131       0.918       1.394       sense-demodulated gm input, fundamental
-phase_slope_uv_per_deg     11.56       9.38        14.26       sense-demodulated gm input, phase slope
+ota_leak_mdeg_per_mv       0.078       0.114       0.071       leak through the gm output resistance only
+swing_v                    0.017       0.467       0.681       peak integrator swing per side, 32 periods at 45 deg
+baseline_mv                -0.009      9.03        -12.18      sense-demodulated gm input, mean
+signal_mv                  1.138       0.908       1.425       sense-demodulated gm input, fundamental
+phase_slope_uv_per_deg     11.95       9.51        15.00       sense-demodulated gm input, phase slope
 =========================  ==========  ==========  ==========  ====================================================
 
-The model puts the reference delays at 46.045 and 50.027 degrees at every
-corner, at falling ticks 544 and 560. With the co-simulation wrapper's
-ticks of 541 and 559 it reads 0.47 degrees high at 45 degrees in a long
-conversion and 0.5 degrees high over 32 periods at tt. The 32-period curve
-misses 0.25 degrees at ff_hot near twice the pole, where the reference rises
-after the strobe and the residual baseline enters each window that follows
-a change of reference. A conversion of 16384 periods averages it out. The
-swing of 1.05 V at ff_hot, over the 0.9 V of the swing rows, comes from the
-611 unblanked ticks between the strobe at tick 1347 and the falling edge at
-tick 544, on the 170 pF of that commit.
+The model puts the reference delays at 45.354 and 49.559 degrees at every
+corner, at falling ticks 541 and 558, rounded by -0.104 and -0.059 degrees
+(DR-12). The co-simulation wrapper takes ticks 541 and 559. Over 32 periods
+the curve misses 0.25 degrees at every corner, because the residual
+baseline enters each window that follows a change of reference. At OSR
+16384 the largest single terms are the wires' heating history, the drive
+sinks' recovery and the tick rounding, each computed alone in the table
+above.
 
 Figure 6.1 shows the tracked phase against the drive frequency at tt.
 
@@ -546,9 +557,9 @@ the gm noise on the extracted core, so those rows hold for the extracted
 chopper with the gm and integrator schematics. The gm's isolbox diodes are
 drawn but left out of its netlist, since the sign-off tool knows no isolbox
 device. The two C_int take twice the MIM area that the kit recommends for a
-whole chip, an open finding of the design review (DR-24). At the crossed corners of
-the specification's ranges (make crossed at commit 71c100f, run record,
-section 8) the gm noise reads 14.55 nV/rtHz at ff, 85 C and 3.6 V with the
+whole chip, an open finding of the design review (DR-24). At the crossed
+corners of the specification's ranges (make crossed at commit 71c100f, run
+record, section 8) the gm noise reads 14.55 nV/rtHz at ff, 85 C and 3.6 V with the
 passives at wcs, and the offset pump 10.66 mdeg/mV at ss, -20 C and 3.0 V
 with the passives at bcs. Both miss their rows there and are open, as are
 the Gm change and the model curve. For the controller, the kit's full DRC
@@ -559,11 +570,11 @@ finishes in CI, that is the drive regulation over 30 samples. The 8 samples
 of phase_error_mismatch have not been run, and no mismatch figure of the gm,
 the OTA or the comparator is recorded for a named run.
 
-The loop deck does not finish in CI. At about 215 s of CPU per drive period
-at tt on a loaded machine a run takes about two hours, against a budget of
-45 s a period, so phase_error, phase_track, phase_error_mismatch and the
-two swing rows stay pending, and model_agreement is not built. Four sets of
-runs were made outside CI.
+The loop deck does not finish in CI. At about 250 s of CPU per drive period
+at tt on a loaded machine a run takes over two hours, against a budget of
+45 s a period, so phase_error, phase_track, phase_error_mismatch, the two
+swing rows and model_agreement stay pending. Five sets of runs were made
+outside CI.
 
 * At commit a93fcb6 make loop ran tt at 45, 44 and 46 degrees. The bench
   wire's rise limit read 0, so the wires carried no thermal signal, and the
@@ -583,6 +594,12 @@ runs were made outside CI.
   tt and at ff_hot stopped after 17, 10 and 13 periods (estimates 44.16,
   46.05 and 44.39 degrees). The bench reference still stepped every bias
   with the drive in these runs; it follows vdda from commit 4e4171b.
+* At commit e274198, with corners every nanosecond through each controller
+  edge, the tt runs at 44 and 46 degrees reached their end and read n47 = 9
+  and 24, 44.125 and 46.000 degrees, with a swing of 0.195 and 0.198 V. The
+  agreement bench's 45-degree run at tt (commit b6370ee) read n47 = 16, 45.000
+  degrees, and its model 15, 44.875 degrees. These runs simulated the
+  chopper's schematic; ss_cold and ff_hot were not run again.
 
 The estimates of the runs of commit 8451aef are listed below.
 
@@ -608,3 +625,61 @@ Two further items are open. The Gm change between drive on and off misses
 its project row at tt and ff_hot (table 4.3). The skew left between the
 sinks' steering and the chopper's blanking, below a nanosecond since blank
 rises on the sense edge, is seen only through the loop rows.
+
+8 Layout
+========
+
+The transconductor, the merged chopper and the integrator with its OTA are
+drawn by Magic scripts in layout/ from the kit's sg13_hv device generators,
+and each is judged alone by its own configuration: DRC in the kit's KLayout
+decks, LVS against its schematic, and one row on the extracted netlist at
+the three locked corners. The table below gives the result of each in the
+CI run of commit e22d83e.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 14 54
+
+   * - Block
+     - Size
+     - Verdict
+     - Notes
+   * - chopper
+     - 39.3 x 24.2 um
+     - PASS
+     - Direct and crossed paths mirrored about one axis. chopper_ron reads
+       3.79, 5.04 and 3.05 kohm at tt, ss_cold and ff_hot (at most 10). The
+       planted layout slip is caught by LVS.
+   * - gm
+     - 181.2 x 386.8 um
+     - PASS
+     - Input pair common centroid (A B B A over B A A B) with dummies, in
+       one isolated p-well on cn. Degeneration and top-source resistors
+       interleaved. gm_rout reads 1851, 1501 and 1722 Mohm (at least 100).
+   * - integrator
+     - 651.4 x 805.3 um
+     - OPEN
+     - Each C_int is 200 MIM units in a common-centroid array, and the OTA
+       pair is common centroid with dummies. integrator_cint reads 250.8,
+       275.6 and 226.0 pF (at least 165). MIM.gR is open (DR-24).
+
+The whole-macro configuration simulates the chopper from its extraction and
+the gm and integrator as schematics (section 7).
+
+.. figure:: layout_chopper.png
+
+   Figure 8.1. The merged chopper, from the GDS of commit 8d21161
+   (doc/plot_block.py).
+
+.. figure:: layout_gm.png
+
+   Figure 8.2. The transconductor, from the GDS of commit 8d21161.
+
+.. figure:: layout_integrator.png
+
+   Figure 8.3. The integrator with its OTA, from the GDS of commit 8d21161.
+
+.. figure:: controller_layout.png
+
+   Figure 8.4. The controller after the OpenROAD flow (doc/plot_layout.py,
+   commit 452e913).

@@ -426,7 +426,7 @@ degrees, at ticks 541 and 558; the controller's defaults stay at 541 and
 559.
 
 3.5 Commit e274198, corners through each edge
---------------------------------------------
+---------------------------------------------
 
 At commit 601f0f2 the 44-degree run at tt stopped 18.54 us in, as it did in
 CI (doc/failures.rst 4.14). Commit e274198 adds corners every nanosecond
@@ -526,18 +526,20 @@ more time points than the 1 us step.
 5 CI time
 =========
 
-.ci/run at commit 65bb8dc, in a fresh clone with a copy of shared/ beside
-it and an empty HOME, took 39.8 minutes on this machine (200 minutes of
-user CPU) while two loop runs of section 3.3 ran beside it. It draws the
-chopper and signs it off (SIGNOFF PASS), then runs the whole-macro
-configuration, whose spec check took 2,251 s and ended SIGNOFF OPEN with
-three planted faults caught. The 13 loop runs stop at their 5-minute limit
-(the 44-degree one stopped with "timestep too small" 18.5 us in); the
-stability runs, with their kick at 122 us, and the offset pump runs, now
-over five periods, set the length. The wake-up and supply runs reached
-their end at every corner in 39,766 to 41,407 time points and 146,609 to
-153,330 iterations, and ngspice reported 1,041 to 1,105 s of transient
-analysis time for each.
+.ci/run at commit e22d83e, in a fresh clone with a read-only copy of shared/
+beside it and an empty HOME, took 40.7 minutes on this machine (223 minutes
+of user CPU) with nothing else running. It draws the chopper, the gm and
+the integrator, and runs signoff on each configuration: chopper and gm
+SIGNOFF PASS (the chopper's planted layout slip caught), integrator SIGNOFF
+OPEN on MIM.gR, and heiss_phase SIGNOFF OPEN with 21 of 29 rows met and
+three planted faults caught, its spec check taking 2,128 s. The 13 loop runs
+and the three agreement runs stop at their 5-minute limit. The wake-up runs
+at tt, ss_cold and ff_hot and the supply run at tt reached their end in
+42,201 to 44,223 time points and 145,196 to 154,617 iterations, with 762 to
+828 s of transient analysis time each. The offset pump runs set the length.
+
+The earlier run at commit 65bb8dc took 39.8 minutes beside two loop runs,
+with 1,041 to 1,105 s for each wake-up and supply run.
 
 6 Trim search
 =============

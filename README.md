@@ -33,62 +33,65 @@ paper 19.8).
 ## 2 Results
 
 The table lists every row of the specification and the project's own rows
-with the figures of the CI run of commit 65bb8dc (`.ci/run` in a fresh
-clone, 39.8 minutes, `signoff run` ending SIGNOFF OPEN for heiss_phase and
-SIGNOFF PASS for chopper; schematic netlists, one ngspice thread a run).
+with the figures of the CI run of commit e22d83e (`.ci/run` in a fresh
+clone, 40.7 minutes, `signoff run` ending SIGNOFF OPEN for heiss_phase and
+integrator and SIGNOFF PASS for chopper and gm; one ngspice thread a run).
+heiss_phase simulates the drawn chopper from its extraction and every other
+block as a schematic.
 Rows marked pending are listed in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
-| phase_error | <= 0.25 deg | pending (0.000 deg outside CI) | pending (0.75 deg outside CI) | pending | loop, schematic; outside CI at commit dab58f2 (doc/run_record.rst, section 3.3) |
-| phase_track (44, 46 deg) | <= 0.25 deg | pending | | | loop, schematic; both runs outside CI stopped before their end |
+| phase_error | <= 0.25 deg | pending (0.000 deg outside CI) | pending (0.75 deg outside CI) | pending | loop; outside CI at commits b6370ee (tt) and dab58f2 (ss_cold), schematic chopper (doc/run_record.rst, sections 3.5 and 3.3) |
+| phase_track (44, 46 deg) | <= 0.25 deg | pending (0.125, 0.000 deg outside CI) | | | loop; outside CI at commit e274198, schematic chopper |
 | phase_error_mismatch (8 samples, 3.0 V) | <= 0.25 deg | pending | | | loop, schematic |
-| wakeup | <= 500 us | 317.5 us | 317.5 us | 317.5 us | wakeup, schematic |
-| pd_current | <= 2 uA | | | 0.0158 uA | pd, schematic |
-| supply_current | <= 500 uA | 351.5 uA | | | supply, schematic |
-| gm_noise | <= 12 nV/rtHz | 10.13 | 9.05 | 11.65 | noise, schematic, .noise estimate |
+| wakeup | <= 500 us | 317.5 us | 317.5 us | 317.5 us | wakeup, extracted chopper |
+| pd_current | <= 2 uA | | | 0.0157 uA | pd, extracted chopper |
+| supply_current | <= 500 uA | 351.9 uA | | | supply, extracted chopper |
+| gm_noise | <= 12 nV/rtHz | 10.13 | 9.05 | 11.65 | noise, extracted chopper, gm schematic, .noise estimate |
 | drive_regulation (30 samples, code 0) | <= 1 % | | 0.00083 to 0.00091 % | | drive, schematic |
-| ota_phase_margin | >= 60 deg | 91.4 deg | 91.3 deg | 91.5 deg | stability, schematic |
-| cmfb_phase_margin | >= 45 deg | 72.5 deg | 65.3 deg | 79.9 deg | stability, schematic |
-| cm_settling | <= 50 us | 36.8 us | 38.8 us | 35.7 us | stability, schematic |
+| ota_phase_margin | >= 60 deg | 91.4 deg | 91.3 deg | 91.5 deg | stability, extracted chopper |
+| cmfb_phase_margin | >= 45 deg | 72.5 deg | 65.3 deg | 79.9 deg | stability, extracted chopper |
+| cm_settling | <= 50 us | 36.8 us | 38.8 us | 35.7 us | stability, extracted chopper |
 | bias_startup | <= 100 us | 9.91 us | 9.86 us | 9.85 us | startup, schematic (the supply ramp itself is 10 us) |
-| resolution | <= 3 mdeg | 0.457 mdeg | 0.511 mdeg | 0.417 mdeg | model, on schematic block figures, .noise estimate |
+| resolution | <= 3 mdeg | 0.457 mdeg | 0.511 mdeg | 0.417 mdeg | model, on block figures with the extracted chopper, .noise estimate |
 | resolution_stretch | <= 1.5 mdeg | 0.457 mdeg | 0.511 mdeg | 0.417 mdeg | model (stretch) |
 | model_curve | <= 0.25 deg | 0.244 deg | 0.256 deg | 0.259 deg | model, OSR 16384; missed at ss_cold and ff_hot |
-| model_agreement | <= 0.15 deg | not built | | | agreement |
+| model_agreement | <= 0.15 deg | pending (0.125 deg outside CI) | | | agreement; outside CI at commit b6370ee |
 | logic_bench | 0 failures | 0 | | | logic, Icarus |
 | logic_reset | 0 unknown outputs | 0 | | | logic, Icarus |
 | flow_violations, setup_slack, hold_slack | 0, >= 0 ns, >= 0 ns | 0, 56.122 ns (slow), 0.108 ns (fast) | | | flow, OpenROAD |
 | gm_delta (project) | <= 100 ppm | 159 ppm | 89 ppm | 258 ppm | gm_dc, schematic; missed |
 | gm_rout (project) | >= 100 Mohm | 1860 | 1509 | 1768 | gm_dc, schematic |
 | sense_rout (project) | >= 10 Mohm | 47.3 | 47.6 | 43.4 | sink_rout, schematic |
-| ota_offset_pump (project) | <= 8 mdeg/mV | 4.26 | 5.15 | 4.16 | offset_pump, schematic |
+| ota_offset_pump (project) | <= 8 mdeg/mV | 4.65 | 5.52 | 4.57 | offset_pump, extracted chopper |
 | cosim_latency (project) | 0 | 0 | | | latency, controller and bridges only |
-| booster_phase_margin_int (project) | >= 45 deg | 82.6 deg | 83.2 deg | 82.0 deg | stability, schematic |
-| booster_phase_margin_blank (project) | >= 45 deg | 81.9 deg | 82.6 deg | 81.2 deg | stability, schematic |
-| integrator_swing_p, _n (project) | <= 0.9 V | pending (0.196, 0.186 V outside CI) | pending (0.50, 0.49 V outside CI) | pending (0.73 V over 12 decisions) | loop, schematic |
+| booster_phase_margin_int (project) | >= 45 deg | 82.6 deg | 83.2 deg | 82.0 deg | stability, extracted chopper |
+| booster_phase_margin_blank (project) | >= 45 deg | 81.9 deg | 82.6 deg | 81.2 deg | stability, extracted chopper |
+| integrator_swing_p, _n (project) | <= 0.9 V | pending (0.195, 0.187 V outside CI) | pending (0.50, 0.49 V outside CI) | pending (0.73 V over 12 decisions) | loop; outside CI at commits e274198 (tt) and dab58f2 |
 | chopper_ron (chopper, drawn) | <= 10 kohm | 3.79 | 5.04 | 3.05 | chopper_ron, extracted (signoff/chopper.toml, DRC and LVS clean) |
 | gm_rout (gm, drawn) | >= 100 Mohm | 1851 | 1501 | 1722 | gm_dc, extracted (signoff/gm.toml, DRC and LVS clean) |
+| integrator_cint (integrator, drawn) | >= 165 pF | 250.8 | 275.6 | 226.0 | integrator_cint, extracted (signoff/integrator.toml, LVS clean, DRC open on MIM.gR) |
 
 The wake-up and supply decks run the whole macro to their end at every
-corner they are judged at, about 40,000 time points for 420 to 434 us. The
-loop deck costs about 10,000 time points a drive period at a 100 ns
-maximum step, about 215 s of CPU a period on a loaded machine and two hours
-a run, so its rows stay pending in CI, where it stops at 5 minutes. Outside
-CI, at commit dab58f2 (doc/run_record.rst, section 3.3), the 45-degree run
-at tt reached its end and read n47 = 16 of 32, exactly 45 degrees, and the
-ss_cold run read 45.75 degrees. The tt runs at 44 and 46 degrees and the
-ff_hot run stopped with "timestep too small" after 17, 10 and 13 periods,
-at points that the step sequence decides; their partial traces estimate
-44.16, 46.05 and 44.39 degrees. doc/loop_tt.png shows the integrator
-outputs and the decisions of the 45-degree run at tt.
+corner they are judged at. The loop deck costs about 10,900 time points a
+drive period at a 100 ns maximum step, about 250 s of CPU a period on a
+loaded machine and over two hours a run, so its rows stay pending in CI,
+where it stops at 5 minutes. Outside CI, at commit e274198
+(doc/run_record.rst, section 3.5), the tt runs at 44, 45 and 46 degrees all
+reached their end and read 44.125, 45.000 and 46.000 degrees, so
+phase_track read 0.125 and 0.000 degrees against 0.25. Those runs simulated
+the chopper's schematic, before the drawn chopper entered the
+configuration, and ss_cold and ff_hot have not been run since commit
+dab58f2 (45.75 degrees at ss_cold then). doc/loop_tt.png shows the
+integrator outputs and the decisions of the 45-degree run at tt.
 
-The loop model (doc/model.rst) replays those runs within 0.13 to 0.23
-degrees and found that the bench reference stepped every bias by 0.23 %
-with the drive, which moved the residual baseline at the corners; the bench
-reference now follows vdda (commit 4e4171b, after the loop runs). It places
-the reference edges at ticks 541 and 558, where the loop decks' controller
-takes 541 and 559.
+The agreement bench runs the model's block decks and the 45-degree loop
+deck at one corner. At commit b6370ee it read n47 = 16 on transistors and 15
+in the model at tt, an agreement of 0.125 degrees against 0.15. The loop
+model (doc/model.rst) also replays the older runs within 0.13 to 0.23
+degrees. It places the reference edges at ticks 541 and 558, where the loop
+decks' controller takes 541 and 559.
 
 The sink trim codes in benches/trim.spice were searched at tt on the
 schematic by the trim bench (commit a52b850): D1, D2 and A at code 27, B and
