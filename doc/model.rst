@@ -102,6 +102,17 @@ The decks and the figures that the model takes from them are listed below.
 The rsil and C_int sizes are read from cells/heiss_phase.spice and
 cells/integrator.spice, and the trim codes from benches/trim.spice.
 
+The bench `agreement` (command `python3 -m model.agreement`) runs the same
+block decks, then the whole-macro loop deck at 45 degrees with the same
+header and netlist. It reads n47 from the loop deck, runs one model
+conversion of 32 periods from reset on the reference ticks of the
+co-simulation wrapper (541 and 559) with the comparator threshold at zero,
+and prints both tracked phases and agreement_deg, their difference. An
+unfinished conversion, an overrange flag or a count that is not a whole
+number from 0 to 32 stops it with an error. The loop deck needs over two
+hours, so in CI the bench stops at its limit. At tt (commit b6370ee) it read
+n47 = 16 on transistors and 15 in the model, 0.125 degrees apart.
+
 3 Figures
 =========
 
@@ -173,10 +184,10 @@ tracked-phase figure uses the rounded delays unless it says otherwise.
 4 Results
 =========
 
-The figures below come from `signoff sim signoff/heiss_phase.toml model`
-at commit abee64d, one run a corner on the schematic block netlists, with
-the trim codes of benches/trim.spice held at every corner. Each run took
-about two minutes.
+The figures below come from the model bench in the CI run of commit
+e22d83e, one run a corner on the schematic block netlists with the drawn
+chopper's extraction, with the trim codes of benches/trim.spice held at
+every corner.
 
 .. list-table::
    :header-rows: 1
@@ -188,24 +199,24 @@ about two minutes.
      - ff_hot
    * - resolution_mdeg (row: 3, stretch 1.5)
      - 0.457
-     - 0.512
-     - 0.411
+     - 0.511
+     - 0.417
    * - curve_error_deg (row: 0.25)
-     - 0.247
-     - 2.034
-     - 1.399
+     - 0.244
+     - 0.256
+     - 0.259
    * - curve_error_short_deg
      - 0.271
-     - 2.081
-     - 1.345
+     - 0.368
+     - 0.276
    * - tracked_error_deg
      - 0.150
-     - 0.995
-     - 0.730
+     - 0.140
+     - 0.150
    * - long_error_deg
-     - 0.131
-     - 1.000
-     - 0.655
+     - 0.133
+     - 0.121
+     - 0.123
    * - quantization_deg
      - 0.095
      - 0.095
@@ -215,24 +226,24 @@ about two minutes.
      - 0.084
      - 0.084
    * - history_deg
-     - 0.177
-     - 0.208
-     - 0.192
+     - 0.178
+     - 0.179
+     - 0.179
    * - gm_step_deg
      - 0.000
-     - 0.022
-     - 0.051
+     - 0.021
+     - 0.053
    * - bias_step_deg
-     - 0.002
-     - 0.818
-     - 0.614
+     - 0.000
+     - 0.005
+     - 0.004
    * - recovery_deg
      - 0.100
-     - 0.073
-     - 0.139
+     - 0.071
+     - 0.141
    * - comparator_deg
      - 0.0021
-     - 0.0028
+     - 0.0027
      - 0.0016
    * - pairing_deg
      - 0.004
@@ -240,42 +251,42 @@ about two minutes.
      - 0.004
    * - ota_leak_mdeg_per_mv
      - 0.078
-     - 0.116
-     - 0.070
+     - 0.114
+     - 0.071
    * - swing_v
      - 0.017
-     - 0.468
-     - 0.684
+     - 0.467
+     - 0.681
    * - baseline_mv
      - -0.01
-     - 9.01
-     - -12.17
+     - 9.03
+     - -12.18
    * - signal_mv
-     - 1.137
-     - 0.897
-     - 1.435
+     - 1.138
+     - 0.908
+     - 1.425
    * - phase_slope_uv_per_deg
-     - 11.93
-     - 9.32
-     - 15.19
+     - 11.95
+     - 9.51
+     - 15.00
    * - rise_mean_c, rise_ripple_c
-     - 6.47, 10.81
+     - 6.48, 10.81
      - 5.19, 8.66
      - 8.07, 13.47
    * - sink_d1_ma, sink_a_ma
-     - 2.4977, 0.4998
-     - 2.4825, 0.4967
-     - 2.5117, 0.5027
+     - 2.4978, 0.4998
+     - 2.4826, 0.4967
+     - 2.5118, 0.5027
    * - bias_step_ppm
-     - -2257
-     - -2406
-     - -2081
+     - -13.0
+     - -14.6
+     - -14.5
    * - gm_bias_gain
      - 0.426
      - 0.398
      - 0.461
    * - drive_step_us, drive_recovery_ns
-     - 20.8, 154
+     - 20.7, 155
      - 21.0, 143
      - 19.9, 171
 
@@ -285,13 +296,13 @@ the long-run phase by up to 0.084 degrees, over the 0.05 degrees of its
 budget line. The controller's defaults in the co-simulation wrapper are
 ticks 541 and 559.
 
-The curve misses its row at ss_cold and ff_hot. The trim codes leave a
-baseline of +9.0 mV at ss_cold and -12.2 mV at ff_hot, and with the drive
-off every sense current falls by bias_step, so the baseline moves with the
-drive by about 20 to 30 uV. That is a drive-synchronous signal, worth 0.6 to
-0.9 degrees at 45 degrees and 1.3 to 1.6 degrees towards twice the pole.
-It comes from the drive sinks' dump into vdda and the bench's reference,
-which follows vdda (doc/run_record.rst, section 3.4).
+The curve misses its row at ss_cold and ff_hot by 0.006 and 0.009 degrees.
+Before commit 4e4171b the bench reference drew its input side from a fixed
+supply, every sense current then fell by about 0.23 % while the drive was
+off, and the curve missed by 1.8 and 1.1 degrees (doc/failures.rst 6.3).
+With that step gone the largest single terms are the wires' heating
+history, the drive sinks' recovery and the tick rounding. How they combine
+along the curve is not yet apportioned.
 
 5 Limits
 ========
