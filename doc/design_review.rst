@@ -9,10 +9,11 @@ The plan was reviewed before any circuit was designed, by reviewers who had
 only the requirements, the plan, the locked limits and the tool notes. A
 second reading of the plan and the specification added DR-15 to DR-18, a
 reading of the first circuit's netlists and benches added DR-19 to DR-22,
-its failure notes added DR-23, and the drawn integrator added DR-24. The
-table below keeps each finding with its failing case, its severity, the fix
-and the test or run that covers it. "Pending" names the part of the project
-that will carry the test and stands in signoff/pending until then.
+its failure notes added DR-23, the drawn integrator added DR-24, and the
+crossed corners added DR-25 and DR-26. The table below keeps each finding
+with its failing case, its severity, the fix and the test or run that
+covers it. "Pending" names the part of the project that will carry the test
+and stands in signoff/pending until then.
 
 .. list-table::
    :header-rows: 1
@@ -243,6 +244,24 @@ that will carry the test and stands in signoff/pending until then.
        output or a lower Gm, each weighed against gm_noise and the swing
        rows, or a denser capacitor for part of C_int.
      - drc of signoff/integrator.toml (MIM.gR), pending with this reason.
+   * - DR-25
+     - At ff, 85 C and 3.6 V with rsil and cmim at wcs the gm's resistors
+       lower Gm to 0.234 mS and leave the top source XMP1 with 0.14 V across
+       it while the drive is off. The gm noise reads 14.55 nV/rtHz against
+       12, and the Gm change 961 ppm against 100.
+     - Serious
+     - Open. The top-source drop and the degeneration trade headroom against
+       noise at every corner, so the fix is a resizing of the gm, not a
+       single value.
+     - make crossed (doc/run_record.rst, section 8), outside CI; pending as
+       crossed_gm_noise and crossed_gm_delta.
+   * - DR-26
+     - At ss, -20 C and 3.0 V with rsil at bcs the offset pump reads 10.66
+       mdeg/mV against 8. Runs with only rsil or only cmim at bcs put the
+       rise on the gm's resistors, not on the integrator's state.
+     - Moderate
+     - Open. The path that moves the pumped charge has not been found.
+     - make crossed, outside CI; pending as crossed_ota_offset_pump.
 
 2 Cases checked and not adopted
 ===============================
