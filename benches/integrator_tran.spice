@@ -30,10 +30,10 @@ Bcmn   vgn    0   I = 1m*((v(vgp)+v(vgn))/2 - v(vdda) + 1.0)
 
 * ---- integrator and comparator load ----------------------------------------
 Xdut   vdda 0 ib pd rst phi vgp vgn outp outn integrator
-XCbop outp 0 cparasitic c=2.5p
-XCbon outn 0 cparasitic c=2.5p
-XCbgp vgp 0 cparasitic c=50f
-XCbgn vgn 0 cparasitic c=50f
+XCbop  outp   0   cparasitic c=2.5p
+XCbon  outn   0   cparasitic c=2.5p
+XCbgp  vgp    0   cparasitic c=50f
+XCbgn  vgn    0   cparasitic c=50f
 Cinp   outp   0   50f
 Cinn   outn   0   50f
 

@@ -161,20 +161,20 @@ Xch1  vdda 0 chop chopb blank blankb gp1 gn1 cp1 cn1  chopper
 Vosp1 cp1  vgp1  {vos / 2}
 Vosn1 vgn1 cn1   {vos / 2}
 Xint1 vdda 0 ibo1 pd rst blank vgp1 vgn1 op1 on1  integrator
-XCb1op op1 0 cparasitic c=2.5p
-XCb1on on1 0 cparasitic c=2.5p
-XCb1gp vgp1 0 cparasitic c=50f
-XCb1gn vgn1 0 cparasitic c=50f
+XCb1op op1    0   cparasitic c=2.5p
+XCb1on on1    0   cparasitic c=2.5p
+XCb1gp vgp1   0   cparasitic c=50f
+XCb1gn vgn1   0   cparasitic c=50f
 
 Xgm2  vdda 0 ibg2 pd inp2 inn2 gp2 gn2  gm
 Xch2  vdda 0 chop chopb blank blankb gp2 gn2 cp2 cn2  chopper
 Vosp2 cp2  vgp2  {-vos / 2}
 Vosn2 vgn2 cn2   {-vos / 2}
 Xint2 vdda 0 ibo2 pd rst blank vgp2 vgn2 op2 on2  integrator
-XCb2op op2 0 cparasitic c=2.5p
-XCb2on on2 0 cparasitic c=2.5p
-XCb2gp vgp2 0 cparasitic c=50f
-XCb2gn vgn2 0 cparasitic c=50f
+XCb2op op2    0   cparasitic c=2.5p
+XCb2on on2    0   cparasitic c=2.5p
+XCb2gp vgp2   0   cparasitic c=50f
+XCb2gn vgn2   0   cparasitic c=50f
 
 * wire loads as in the macro, comparator inputs
 XCs1  inp1 0 cparasitic c=60f

@@ -25,10 +25,10 @@ Bcmn   vgn    0   I = 1m*((v(vgp)+v(vgn))/2 - v(vdda) + 1.0)
 
 * ---- integrator and comparator load ----------------------------------------
 Xdut   vdda 0 ib pd rst phi vgp vgn outp outn integrator
-XCbop outp 0 cparasitic c=2.5p
-XCbon outn 0 cparasitic c=2.5p
-XCbgp vgp 0 cparasitic c=50f
-XCbgn vgn 0 cparasitic c=50f
+XCbop  outp   0   cparasitic c=2.5p
+XCbon  outn   0   cparasitic c=2.5p
+XCbgp  vgp    0   cparasitic c=50f
+XCbgn  vgn    0   cparasitic c=50f
 Cinp   outp   0   50f
 Cinn   outn   0   50f
 
@@ -194,10 +194,10 @@ Rbc4  b_blankb_s  b_blankb  1k
 
 XbLB  b_vdda  b_chop  b_chopb  b_blank  b_blankb  b_bp  b_bn  vgload
 XbLC  b_vdda  b_chop  b_chopb  b_blank  b_blankb  b_cp  b_cn  vgload
-XCbBp  b_bp  0  cparasitic c=30f
-XCbBn  b_bn  0  cparasitic c=30f
-XCbCp  b_cp  0  cparasitic c=30f
-XCbCn  b_cn  0  cparasitic c=30f
+XCbBp  b_bp   0   cparasitic c=30f
+XCbBn  b_bn   0   cparasitic c=30f
+XCbCp  b_cp   0   cparasitic c=30f
+XCbCn  b_cn   0   cparasitic c=30f
 
 Vbt   b_t  0  dc  0  ac  1
 VbmB  b_t  b_tb  0
@@ -218,6 +218,7 @@ CbHn  xbc.xn  0  1e-18
 * node to ground the operating point at ss_cold fell back to the transient
 * one and found the gm replicas in another state (a CMFB margin of 414 deg).
 .options rshunt=1e12
+
 .nodeset v(g_ap)={vdd-1.15} v(g_an)={vdd-1.15} v(g_bp)={vdd-1.15} v(g_bn)={vdd-1.15}
 +        v(g_cp)={vdd-1.15} v(g_cn)={vdd-1.15} v(g_lp)={vdd-1.15} v(g_ln)={vdd-1.15}
 +        v(g_kp)={vdd-1.15} v(g_kn)={vdd-1.15} v(xga.sg)=1 v(xgb.sg)=1 v(xgc.sg)=1
