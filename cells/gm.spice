@@ -16,20 +16,21 @@ XMT2  cn     ib     tc     vss    sg13_hv_nmos w=4u    l=2u    ng=1  m=11 as=1.3
 * top-source reference
 XMR1  nr     nb     vss    vss    sg13_hv_nmos w=4u    l=2u    ng=1  m=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMR2  pb     ib     nr     vss    sg13_hv_nmos w=4u    l=2u    ng=1  m=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMR3  pb     pb     tr     vdda   sg13_hv_pmos w=32u   l=1u    ng=4  m=1  as=8.48p ad=6.08p ps=50.1u pd=33.5u  $ 1/6.5 of a top source
+XMR3  pb     pb     tr     vdda   sg13_hv_pmos w=48u   l=1u    ng=8  m=1  as=10.6p ad=9.12p ps=63.5u pd=51.0u  $ 1/6.5 of a top source
 XRR   vdda   tr     vss           rsil         w=0.5u  l=1420u                                                 $ 19.5 kohm, 6.5 x top degeneration
 
 * ---- input pair ------------------------------------------------------------
 
-* The pair shares one isolated p-well tied to the common source node, so the
-* drive's common-mode step leaves its threshold alone.
-* The pair's isolbox (120.67 x 48.11 um as drawn, well on cn, isolation on
-* vdda) and the three of the follower and level shifts are left out of the
-* netlist. signoff can't compare an isolbox in LVS, and with their diodes
-* ngspice stopped with "timestep too small" at the first co-simulation event
-* of the loop benches.
-XM1   xp     inp    sp     cn     sg13_hv_nmos w=480u  l=1.5u  ng=48 m=1  as=94.2p ad=91.2p ps=519u  pd=498u   $ large area for flicker at 139 kHz
-XM2   xn     inn    sn     cn     sg13_hv_nmos w=480u  l=1.5u  ng=48 m=1  as=94.2p ad=91.2p ps=519u  pd=498u
+* Each half of the pair sits in isolated p-wells tied to its own source, so
+* the drive's common-mode step leaves its threshold alone, and the body does
+* not multiply Rs by the slope factor in Gm and by its square in the noise.
+* The pair's four isolboxes (71.45 x 17.56 um each as drawn, two wells on sp
+* and two on sn, isolation on vdda) and the three of the follower and level
+* shifts are left out of the netlist. signoff can't compare an isolbox in
+* LVS, and with their diodes ngspice stopped with "timestep too small" at
+* the first co-simulation event of the loop benches.
+XM1   xp     inp    sp     sp     sg13_hv_nmos w=480u  l=1.5u  ng=48 m=1  as=94.2p ad=91.2p ps=519u  pd=498u   $ large area for flicker at 139 kHz
+XM2   xn     inn    sn     sn     sg13_hv_nmos w=480u  l=1.5u  ng=48 m=1  as=94.2p ad=91.2p ps=519u  pd=498u
 XRS1  sp     cn     vss           rsil         w=2u    l=172u                                                  $ Rs 0.6 kohm, noise against Gm
 XRS2  sn     cn     vss           rsil         w=2u    l=172u
 
@@ -37,8 +38,8 @@ XRS2  sn     cn     vss           rsil         w=2u    l=172u
 
 XRT1  vdda   tp     vss           rsil         w=1u    l=433u                                                  $ 3 kohm, 0.2 V at 65 uA
 XRT2  vdda   tn     vss           rsil         w=1u    l=433u
-XMP1  xp     pb     tp     vdda   sg13_hv_pmos w=208u  l=1u    ng=26 m=1  as=41.9p ad=39.5p ps=234u  pd=218u   $ 65 uA
-XMP2  xn     pb     tn     vdda   sg13_hv_pmos w=208u  l=1u    ng=26 m=1  as=41.9p ad=39.5p ps=234u  pd=218u
+XMP1  xp     pb     tp     vdda   sg13_hv_pmos w=312u  l=1u    ng=52 m=1  as=60.6p ad=59.3p ps=344u  pd=331u   $ 65 uA, wide to stay saturated hot with the drive off
+XMP2  xn     pb     tn     vdda   sg13_hv_pmos w=312u  l=1u    ng=52 m=1  as=60.6p ad=59.3p ps=344u  pd=331u
 
 * The folding cascodes are regulated: each booster holds its pair drain one
 * Vgs above fg, which follows the common source node, so the pair's Vds
@@ -51,8 +52,8 @@ XMFS  fg     nb     vss    vss    sg13_hv_nmos w=2u    l=2u    ng=1  m=1  as=0.6
 * boosters
 XMG1  bp     xp     fg     fg     sg13_hv_nmos w=1.5u  l=16u   ng=1  m=1  as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ booster, strong inversion
 XMG2  bn     xn     fg     fg     sg13_hv_nmos w=1.5u  l=16u   ng=1  m=1  as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMG3  bp     pb     vdda   vdda   sg13_hv_pmos w=1u    l=8u    ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ booster load
-XMG4  bn     pb     vdda   vdda   sg13_hv_pmos w=1u    l=8u    ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMG3  bp     vref   vdda   vdda   sg13_hv_pmos w=1u    l=8u    ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ booster load on vref, whose current ignores the rsil sheet
+XMG4  bn     vref   vdda   vdda   sg13_hv_pmos w=1u    l=8u    ng=1  m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * level shifts to the cascode gates
 XMH1  vdda   bp     gp     gp     sg13_hv_nmos w=4u    l=2u    ng=1  m=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ level shift, gives the booster Vds

@@ -396,21 +396,29 @@ set rows(sink) {
     {ptap vss}
 }
 
-# Input pair, common centroid: A B B A over B A A B, 12 fingers a unit, with
-# shorted dummies at the ends of each row
+# Input pair, common centroid over two rows: A A B B over B B A A, 12
+# fingers a unit. Each pair of units has an isolated p-well of its own on
+# its source, with shorted dummies at both ends.
 set unit(A) {sg13_hv_nmos 10 1.5 12 xp inp sp}
 set unit(B) {sg13_hv_nmos 10 1.5 12 xn inn sn}
-set dummy {mos {} sg13_hv_nmos 10 1.5 2 cn cn cn}
-foreach {name order} {pair_low {A B B A} pair_high {B A A B}} {
-    set rows($name) [list {gap 1.0} {open iso_pair} {gap 2.5} {ptap cn} [lreplace $dummy 1 1 ${name}_dummy_left]]
+set well(A) sp
+set well(B) sn
+foreach {name order} {pair_low {A B} pair_high {B A}} {
+    set rows($name) {{gap 1.0}}
     set index 0
     foreach side $order {
-        lappend rows($name) [list mos ${name}_$side[incr index] {*}$unit($side)]
-        if {$index == 2} {
-            lappend rows($name) {ptap cn}
+        set net $well($side)
+        set dummy [list mos {} sg13_hv_nmos 10 1.5 2 $net $net $net]
+        if {$index > 0} {
+            lappend rows($name) {gap 7.0}
         }
+        lappend rows($name) [list open iso_${name}_$side] {gap 2.5} [list ptap $net] \
+            [lreplace $dummy 1 1 ${name}_dummy_${side}_left] \
+            [list mos ${name}_$side[incr index] {*}$unit($side)] [list ptap $net] \
+            [list mos ${name}_$side[incr index] {*}$unit($side)] \
+            [lreplace $dummy 1 1 ${name}_dummy_${side}_right] [list ptap $net] {gap 2.5} [list close iso_${name}_$side]
     }
-    lappend rows($name) [lreplace $dummy 1 1 ${name}_dummy_right] {ptap cn} {gap 2.5} {close iso_pair} {gap 1.0}
+    lappend rows($name) {gap 1.0}
 }
 
 set rows(follower) {
@@ -430,29 +438,28 @@ set rows(follower) {
     {gap 2.5} {close iso_gn} {gap 1.0}
 }
 
-# Folding sources, A B B A in halves of 13 fingers
-set rows(fold) {
-    {gap 1.0} {open nwell_fold}
-    {ntap vdda}
-    {mos XMP1a sg13_hv_pmos 8 1 13 xp pb tp}
-    {ntap vdda}
-    {mos XMP2a sg13_hv_pmos 8 1 13 xn pb tn}
-    {ntap vdda}
-    {mos XMP2b sg13_hv_pmos 8 1 13 xn pb tn}
-    {ntap vdda}
-    {mos XMP1b sg13_hv_pmos 8 1 13 xp pb tp}
-    {ntap vdda}
-    {mos XMR3 sg13_hv_pmos 8 1 4 pb pb tr}
-    {ntap vdda}
-    {close nwell_fold}
+# Folding sources, common centroid over two rows in quarters of 13 fingers:
+# A B B A over B A A B, with XMR3 at the end of the upper row. One n-well on
+# vdda holds both rows.
+foreach {name order} {fold_low {1 2 2 1} fold_high {2 1 1 2}} {
+    set rows($name) {{gap 1.0} {open nwell_fold} {ntap vdda}}
+    set index 0
+    foreach side $order {
+        set drain [expr {$side == 1 ? "xp" : "xn"}]
+        set top_source [expr {$side == 1 ? "tp" : "tn"}]
+        lappend rows($name) [list mos ${name}_XMP${side}_[incr index] sg13_hv_pmos 6 1 13 $drain pb $top_source] {ntap vdda}
+    }
 }
+lappend rows(fold_high) {mos XMR3 sg13_hv_pmos 6 1 8 pb pb tr} {ntap vdda}
+lappend rows(fold_low) {close nwell_fold}
+lappend rows(fold_high) {close nwell_fold}
 
 # Folding cascodes each in an n-well of its own on its source
 set rows(pmos) {
     {gap 1.0} {open nwell_vdda}
     {ntap vdda}
-    {mos XMG3 sg13_hv_pmos 1 8 1 bp pb vdda}
-    {mos XMG4 sg13_hv_pmos 1 8 1 bn pb vdda}
+    {mos XMG3 sg13_hv_pmos 1 8 1 bp vref vdda}
+    {mos XMG4 sg13_hv_pmos 1 8 1 bn vref vdda}
     {ntap vdda}
     {mos XMV2 sg13_hv_pmos 2 1 1 vref vref vdda}
     {mos XMA5 sg13_hv_pmos 4 1 1 cd cd vdda}
@@ -482,7 +489,7 @@ set rows(caps) {
     {cap XCB2 13 13 1 1 bn vdda}
 }
 
-set order {rhigh rsil bias sink pair_low pair_high follower fold pmos caps}
+set order {rhigh rsil bias sink pair_low pair_high follower fold_low fold_high pmos caps}
 set ports {vdda vss ib pd inp inn outp outn}
 
 # ----------------------------------------------------------------------------
