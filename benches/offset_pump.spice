@@ -201,6 +201,7 @@ XCc1  chop   0 cparasitic c=30f
 XCc2  chopb  0 cparasitic c=30f
 XCc3  blank  0 cparasitic c=80f
 XCc4  blankb 0 cparasitic c=80f
+XCpd  pd     0 cparasitic c=150f
 
 * ----------------------------------------------------------------------------
 * Measurement

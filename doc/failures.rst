@@ -62,6 +62,29 @@ schematic runs.
    4.1 mdeg/mV at tt, ss_cold and ff_hot; the CMFB margin is 59 to 75
    degrees loaded.
 
+1.9 Input noise over its limit at 85 C on slow and typical devices
+   The locked corners pair 85 C with fast devices only. With ss devices and
+   wcs passives at 85 C the noise bench read 12.53 nV/rtHz, and with tt
+   devices at 85 C 12.05, against 12 (gm_noise_range, commit 5ac45c3). A
+   .noise breakdown put 37 % of the noise power in the degeneration rsil,
+   30 % in the pair and 19 % in the top sources' rsil. The pair's bulk sat
+   on the tail node cn, so the body multiplied Rs by the slope factor (1.34)
+   in 1/Gm and by its square in the degeneration's noise. Three repairs
+   were left out, because each raised a listed miss by more than a tenth.
+   The bulk on the pair's own sources, alone or with the booster loads on
+   vref, took gm_delta at ff_hot from 258 to 298 ppm. A cascode on the
+   follower, its gates on inp and inn, cut gm_delta to 20 to 150 ppm but
+   turned its sign at ss_cold, where the model's curve error then rose from
+   0.256 to 0.298 and 0.307 degrees. The booster loads had taken their gate
+   from pb, which carries the replica's rsil drop, so the pair's Vds ran
+   from 0.19 to 0.30 V over the corners and took the top source's headroom
+   at 85 C with wcs passives. The pair now has its bulk on its own sources
+   in four isolated wells, the booster loads take vref, and the top sources
+   are 312 um wide so that they stay saturated at ff and 85 C with the
+   drive off. The row reads at most 11.02 nV/rtHz, gm_delta 173, 118 and
+   254 ppm at tt, ss_cold and ff_hot, and the curve error 0.244, 0.250 and
+   0.256 degrees (signoff sim at commit 0d3242b, schematic gm).
+
 2 Integrator and OTA
 ====================
 
@@ -308,6 +331,17 @@ schematic runs.
    about 1.5 V, where the step had grown to several nanoseconds. Corners
    every 10 ns for 2.5 us after power-down release (benches/events.py) let
    the same deck run through its first 8 us in 1,875 time points.
+
+4.17 Offset pump deck stopped at ss_cold_3v6
+   With the transconductor of commit 0d3242b, make crossed saw the
+   offset_pump deck stop with "timestep too small" at node pd, at the blank
+   edge 270 us in, at ss, -20 C and 3.6 V. The same corner ran through with
+   each of that commit's three changes alone, and with all three and the
+   top sources drawn as 39 fingers of 8 um, so the stop came from the
+   numbers of the drawn geometry, not from a node of the gm leaving the
+   rails. The deck's pd net had no wire load, while the macro puts 150 fF
+   of estimated wiring on it. With that load in the deck the four crossed
+   corners read 4.01 to 4.86 mdeg/mV.
 
 5 Controller
 ============
