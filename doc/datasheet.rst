@@ -54,7 +54,8 @@ drive_sink          cascoded 2.5 mA wire sink with a 6-bit trim DAC and on/off
 sense_sink          cascoded 0.5 mA sink with a 6-bit trim DAC and two-way
                     steering (A between hw1 and hw2, B between hw1 and s1, C
                     between s2 and hw2)
-gm                  source-degenerated nMOS transconductor, pMOS top sources,
+gm                  source-degenerated nMOS transconductor, each input device
+                    with its bulk on its own source, pMOS top sources,
                     regulated folding cascodes, continuous-time CMFB
 chopper             merged chopper at the gm output, driven by chop, with a short
                     across the gm outputs while blank is high
@@ -218,9 +219,11 @@ names its bench and its run as the README and the run record give them. A
 corner left blank is one at which the row is not judged. Rows marked pending
 are listed in signoff/pending with their reasons, which are repeated here.
 
-The figures of tables 4.1, 4.3 and 4.4 come from the CI run of commit
-e22d83e, with C_int of 250 pF a side, the chopper's stack nodes loaded and
-the sink codes of the trim search. The loop runs of section 7 were made at
+The figures of tables 4.1, 4.3 and 4.4 come from ``signoff run
+signoff/heiss_phase.toml`` at commit 0d3242b, the configuration that CI
+runs, with C_int of 250 pF a side, the chopper's stack nodes loaded and the
+sink codes of the trim search. ota_offset_pump comes from ``signoff sim``
+of its deck at commit 1c30e66, which loads pd with the macro's wiring. The loop runs of section 7 were made at
 commits e274198 and b6370ee (tt) and dab58f2 (ss_cold and ff_hot), all with
 the chopper's schematic, and at dab58f2 with the bench reference still on a
 fixed supply.
@@ -236,10 +239,10 @@ decision, and the bias start-up after a supply ramp from zero.
 ==================  =====  =====  =======  =======  =======  ====  ==================================================
 Row                 Min    Max    tt       ss_cold  ff_hot   Unit  Bench and run
 ==================  =====  =====  =======  =======  =======  ====  ==================================================
-supply_current             500    351.9                      uA    supply, schematic, CI run of commit e22d83e
-pd_current                 2                        0.0157   uA    pd, schematic, CI run of commit e22d83e
-wakeup                     500    317.5    317.5    317.5    us    wakeup, schematic, CI run of commit e22d83e
-bias_startup               100    9.91     9.86     9.85     us    startup, schematic, CI run of commit e22d83e (the
+supply_current             500    352.2                      uA    supply, schematic, run of commit 0d3242b
+pd_current                 2                        0.0185   uA    pd, schematic, run of commit 0d3242b
+wakeup                     500    317.5    317.5    317.5    us    wakeup, schematic, run of commit 0d3242b
+bias_startup               100    9.91     9.86     9.85     us    startup, schematic, run of commit 0d3242b (the
                                                                    supply ramp itself is 10 us)
 ==================  =====  =====  =======  =======  =======  ====  ==================================================
 
@@ -247,7 +250,7 @@ The wake-up deck counts the later of two instants: every bias and common
 mode settled, and the first strobe plus the 0.5 us allowed for the
 comparator's decision. The first strobe comes 4227 ticks (317.0 us) after
 power-down release (section 5), so at every corner the figure is set by
-the first decision; the common modes settle within 162 to 166 us.
+the first decision; the common modes settle within 162 to 165 us.
 
 4.2 Tracked phase
 -----------------
@@ -286,43 +289,52 @@ The loop runs made outside CI are described in section 7.
 4.3 Transconductor and sinks
 ----------------------------
 
-Table 4.3 gives the transconductor's input noise at 138.9 kHz, its Gm change
-between the input common modes of drive on and off, its output resistance,
-the sense sinks' output resistance, the drive current's change from no load
-to the wire, and the tracked phase per mV of OTA offset. gm_delta, gm_rout,
-sense_rout and ota_offset_pump are the project's own rows from the design
-review, and the others are rows of the specification.
+Table 4.3 gives the transconductor's input noise at 138.9 kHz at the
+locked corners and at both ends of the supply and temperature ranges, its Gm
+change between the input common modes of drive on and off, its output
+resistance, the sense sinks' output resistance, the drive current's change
+from no load to the wire, and the tracked phase per mV of OTA offset.
+gm_noise_range, gm_delta, gm_rout, sense_rout and ota_offset_pump are the
+project's own rows, and the others are rows of the specification.
+gm_noise_range runs each process with the passives of its locked corner at
+3.0 and 3.6 V and at -20 and 85 C, and the table gives its worst figure for
+each process.
 
 ==================  =====  =====  =======  =======  =======  =======  ==============================================
 Row                 Min    Max    tt       ss_cold  ff_hot   Unit     Bench and run
 ==================  =====  =====  =======  =======  =======  =======  ==============================================
-gm_noise                   12     10.13    9.05     11.65    nV/rtHz  noise, schematic, .noise estimate, CI run of
-                                                                      commit e22d83e
-gm_delta                   100    159      89       258      ppm      gm_dc, schematic, CI run of commit e22d83e.
-                                                                      Pending, missed at tt and ff_hot because the
-                                                                      follower's DIBL moves the pair's Vds 3 to
-                                                                      4 mV with the drive step
-gm_rout             100           1860     1509     1768     Mohm     gm_dc, schematic, CI run of commit e22d83e
-sense_rout          10            47.3     47.6     43.4     Mohm     sink_rout, schematic, CI run of commit e22d83e
+gm_noise                   12     9.09     8.14     10.41    nV/rtHz  noise, schematic, .noise estimate, run of
+                                                                      commit 0d3242b
+gm_noise_range             12     10.71    11.02    10.41    nV/rtHz  noise, schematic, .noise estimate, run of
+                                                                      commit 0d3242b, worst at 85 C
+gm_delta                   100    173      118      254      ppm      gm_dc, schematic, run of commit 0d3242b.
+                                                                      Pending, missed at every corner because the
+                                                                      follower's DIBL moves the pair's Vds about
+                                                                      2.8 mV with the drive step
+gm_rout             100           1854     1487     1773     Mohm     gm_dc, schematic, run of commit 0d3242b
+sense_rout          10            47.3     47.6     43.4     Mohm     sink_rout, schematic, run of commit 0d3242b
 drive_regulation           1               0.00091           \%       drive, schematic, code 0, worst of 30
-                                                                      mismatch samples (0.00083 to 0.00091 %), CI
-                                                                      run of commit e22d83e
-ota_offset_pump            8      4.65     5.52     4.57     mdeg/mV  offset_pump, schematic, CI run of commit
-                                                                      e22d83e
+                                                                      mismatch samples (0.00083 to 0.00091 %), run
+                                                                      of commit 0d3242b
+ota_offset_pump            8      4.08     5.19     3.86     mdeg/mV  offset_pump, schematic, signoff sim at commit
+                                                                      1c30e66
 ==================  =====  =====  =======  =======  =======  =======  ==============================================
 
 ngspice has no periodic noise analysis, so the gm noise is an estimate from
 .noise of the gm loaded by a static chopper and the integrator's virtual
 grounds. The row takes the larger of the drive-off and drive-on figures.
-Figure 4.1 shows the spectrum of the same circuit.
+The whole-macro configuration holds the gm's schematic. With the gm's
+extraction in a copy of it, the same deck read 8.97, 8.03 and 10.29 nV/rtHz
+at tt, ss_cold and ff_hot and at most 11.26 over the ends of the ranges and
+the crossed passives (run record, section 10). Figure 4.1 shows the
+spectrum of the schematic.
 
 .. figure:: datasheet_noise.png
 
    Figure 4.1. Input-referred gm noise from 100 Hz to 10 MHz, drive off and
    drive on, a .noise estimate on the schematic at tt
    (benches/noise_spectrum.spice through ``make datasheet_plots`` at commit
-   058abcc, one ngspice thread). This run is of the current circuit and is
-   later than the table's run.
+   0d3242b, one ngspice thread).
 
 4.4 Stability
 -------------
@@ -336,29 +348,29 @@ project's own.
 ==========================  =====  =====  =======  =======  =======  ====  ==========================================
 Row                         Min    Max    tt       ss_cold  ff_hot   Unit  Bench and run
 ==========================  =====  =====  =======  =======  =======  ====  ==========================================
-ota_phase_margin            60            91.4     91.3     91.5     deg   stability, schematic, CI run of commit
-                                                                           e22d83e
-cmfb_phase_margin           45            72.5     65.3     79.9     deg   stability, schematic, CI run of commit
-                                                                           e22d83e
-cm_settling                        50     36.8     38.8     35.7     us    stability, schematic, CI run of commit
-                                                                           e22d83e
-booster_phase_margin_int    45            82.6     83.2     82.0     deg   stability, schematic, CI run of commit
-                                                                           e22d83e, both sides
-booster_phase_margin_blank  45            81.9     82.6     81.2     deg   stability, schematic, CI run of commit
-                                                                           e22d83e, both sides
+ota_phase_margin            60            91.4     91.3     91.5     deg   stability, schematic, run of commit
+                                                                           0d3242b
+cmfb_phase_margin           45            72.5     65.3     79.9     deg   stability, schematic, run of commit
+                                                                           0d3242b
+cm_settling                        50     36.8     38.8     35.7     us    stability, schematic, run of commit
+                                                                           0d3242b
+booster_phase_margin_int    45            81.6     82.5     80.7     deg   stability, schematic, run of commit
+                                                                           0d3242b, both sides
+booster_phase_margin_blank  45            81.5     82.6     80.2     deg   stability, schematic, run of commit
+                                                                           0d3242b, both sides
 ==========================  =====  =====  =======  =======  =======  ====  ==========================================
 
 The booster loops have a dominant pole near 2.5 kHz and cross 0 dB once. The
-same runs of commit c236802 gave the gains and crossovers below, which were
-equal on both sides to every printed digit.
+same runs gave the gains and crossovers below, which were equal on both
+sides to every printed digit.
 
 =======  ==============  ============  ============
 Corner   Gain at 1 kHz   Crossover,    Crossover,
                          integrating   blanked
 =======  ==============  ============  ============
-tt       51.9 dB         1.075 MHz     1.049 MHz
-ss_cold  52.8 dB         1.093 MHz     1.066 MHz
-ff_hot   50.2 dB         0.999 MHz     0.975 MHz
+tt       51.8 dB         1.092 MHz     1.155 MHz
+ss_cold  52.8 dB         1.066 MHz     1.118 MHz
+ff_hot   49.8 dB         1.074 MHz     1.140 MHz
 =======  ==============  ============  ============
 
 4.5 Controller
@@ -479,18 +491,18 @@ Table 6.1 gives the model's rows: the phase resolution at OSR 16384, its
 stretch row, the worst error of the tracked phase from the first-order curve
 atan(f_drive / f_pole) from 0.5 to 2 times the pole, and the agreement of
 the model with the transistors. The figures come from ``signoff sim
-signoff/heiss_phase.toml model`` in the CI run of commit e22d83e, on the
+signoff/heiss_phase.toml model`` in the run of commit 0d3242b, on the
 schematic block netlists with the drawn chopper's extraction, and so do the
 figures of the second table below.
 
 ===================  =====  =====  ==========  ==========  ==========  ====  ============================================
 Row                  Min    Max    tt          ss_cold     ff_hot      Unit  Bench and run
 ===================  =====  =====  ==========  ==========  ==========  ====  ============================================
-resolution                  3      0.457       0.511       0.417       mdeg  model, schematic block figures, .noise
-                                                                             estimate, CI run of commit e22d83e
-resolution_stretch          1.5    0.457       0.511       0.417       mdeg  model, stretch row, gates nothing
-model_curve                 0.25   0.244       0.256       0.259       deg   model, OSR 16384, CI run of commit
-                                                                             e22d83e. Missed at ss_cold and ff_hot
+resolution                  3      0.413       0.464       0.375       mdeg  model, schematic block figures, .noise
+                                                                             estimate, run of commit 0d3242b
+resolution_stretch          1.5    0.413       0.464       0.375       mdeg  model, stretch row, gates nothing
+model_curve                 0.25   0.244       0.250       0.256       deg   model, OSR 16384, run of commit 0d3242b.
+                                                                             Missed at ff_hot
 model_agreement             0.15   pending     pending     pending     deg   agreement. Pending because its loop run
                                                                              stops at the 5-minute CI limit. Outside
                                                                              CI 0.125 deg at tt (b6370ee)
@@ -503,20 +515,20 @@ loop model's description, section 3.
 Figure                     tt          ss_cold     ff_hot      Meaning
 =========================  ==========  ==========  ==========  ====================================================
 curve_error_short_deg      0.271       0.368       0.276       curve error over 32 periods
-tracked_error_deg          0.150       0.140       0.150       worst error over 32 periods, 44 to 46 degrees
-long_error_deg             0.133       0.121       0.123       worst error of a 16384-period conversion, 43.5
+tracked_error_deg          0.150       0.150       0.150       worst error over 32 periods, 44 to 46 degrees
+long_error_deg             0.133       0.129       0.125       worst error of a 16384-period conversion, 43.5
                                                                to 46.5 degrees
 quantization_deg           0.095       0.095       0.105       the same with exact delays and no other error
 rounding_deg               0.084       0.084       0.084       shift from the delays rounded to a tick
-history_deg                0.178       0.179       0.179       shift from the wires' heating carried across the
+history_deg                0.178       0.178       0.177       shift from the wires' heating carried across the
                                                                period boundary
 recovery_deg               0.100       0.071       0.141       shift from the drive sinks' recovery after blank
-gm_step_deg                0.00004     0.021       0.053       shift from the Gm step with the drive
-bias_step_deg              0.00001     0.0049      0.0043      shift from the bias step with the drive
-comparator_deg             0.0021      0.0027      0.0016      shift from the comparator offset
+gm_step_deg                0.00004     0.028       0.052       shift from the Gm step with the drive
+bias_step_deg              0.00001     0.0050      0.0044      shift from the bias step with the drive
+comparator_deg             0.0019      0.0024      0.0015      shift from the comparator offset
 pairing_deg                0.004       0.004       0.004       shift from 0.1 % drive mismatch and 100 uV gm offset
-ota_leak_mdeg_per_mv       0.078       0.114       0.071       leak through the gm output resistance only
-swing_v                    0.017       0.467       0.681       peak integrator swing per side, 32 periods at 45 deg
+ota_leak_mdeg_per_mv       0.070       0.103       0.063       leak through the gm output resistance only
+swing_v                    0.019       0.524       0.761       peak integrator swing per side, 32 periods at 45 deg
 baseline_mv                -0.009      9.03        -12.18      sense-demodulated gm input, mean
 signal_mv                  1.138       0.908       1.425       sense-demodulated gm input, fundamental
 phase_slope_uv_per_deg     11.95       9.51        15.00       sense-demodulated gm input, phase slope
@@ -540,9 +552,8 @@ Figure 6.1 shows the tracked phase against the drive frequency at tt.
    on its own 4-degree pair with the comparator offset sign of the larger
    error, and the error at OSR 16384 and over 32 periods. The block figures
    are those of the model bench at tt on the schematic (``make
-   datasheet_plots`` at commit 058abcc, C_int 250 pF and the searched trim
-   codes), a later run than that of table 6.1, so its worst errors, printed
-   in the plot, differ from the table's.
+   datasheet_plots`` at commit 0d3242b, C_int 250 pF and the searched trim
+   codes).
 
 7 Not yet characterised
 =======================
@@ -558,12 +569,14 @@ chopper with the gm and integrator schematics. The gm's isolbox diodes are
 drawn but left out of its netlist, since the sign-off tool knows no isolbox
 device. The two C_int take twice the MIM area that the kit recommends for a
 whole chip, an open finding of the design review (DR-24). At the crossed
-corners of the specification's ranges (make crossed at commit 71c100f, run
-record, section 8) the gm noise reads 14.55 nV/rtHz at ff, 85 C and 3.6 V with the
-passives at wcs, and the offset pump 10.66 mdeg/mV at ss, -20 C and 3.0 V
-with the passives at bcs. Both miss their rows there and are open, as are
-the Gm change and the model curve. For the controller, the kit's full DRC
-deck has not been run on its routed layout.
+corners of the specification's ranges (make crossed at commit 0d3242b, run
+record, section 8) the Gm change and the model curve miss their rows. The
+gm noise and every other row that the target runs are met there, the
+offset pump with the deck of commit 1c30e66. The model puts the integrator
+swing at ff_hot at 0.76 V over 32 periods, against 0.9 V. The swing rows
+themselves are printed by the loop deck, which has not run at ff_hot with
+the current gm. For the controller, the kit's full DRC deck has not been
+run on its routed layout.
 
 Mismatch has been run only where a row asks for samples and the bench
 finishes in CI, that is the drive regulation over 30 samples. The 8 samples
@@ -622,9 +635,9 @@ error at ss_cold and ff_hot on the bench reference's drive-synchronous
 step, which moved the residual baseline with the drive.
 
 Two further items are open. The Gm change between drive on and off misses
-its project row at tt and ff_hot (table 4.3). The skew left between the
-sinks' steering and the chopper's blanking, below a nanosecond since blank
-rises on the sense edge, is seen only through the loop rows.
+its project row at the three locked corners (table 4.3). The skew left
+between the sinks' steering and the chopper's blanking, below a nanosecond
+since blank rises on the sense edge, is seen only through the loop rows.
 
 8 Layout
 ========
@@ -633,8 +646,9 @@ The transconductor, the merged chopper and the integrator with its OTA are
 drawn by Magic scripts in layout/ from the kit's sg13_hv device generators,
 and each is judged alone by its own configuration: DRC in the kit's KLayout
 decks, LVS against its schematic, and one row on the extracted netlist at
-the three locked corners. The table below gives the result of each in the
-CI run of commit e22d83e.
+the three locked corners. The table below gives the result of each, from
+the CI run of commit e22d83e for the chopper and the integrator and from
+``signoff run signoff/gm.toml`` at commit 0d3242b for the gm.
 
 .. list-table::
    :header-rows: 1
@@ -651,11 +665,12 @@ CI run of commit e22d83e.
        3.79, 5.04 and 3.05 kohm at tt, ss_cold and ff_hot (at most 10). The
        planted layout slip is caught by LVS.
    * - gm
-     - 181.2 x 386.8 um
+     - 183.0 x 403.3 um
      - PASS
-     - Input pair common centroid (A B B A over B A A B) with dummies, in
-       one isolated p-well on cn. Degeneration and top-source resistors
-       interleaved. gm_rout reads 1851, 1501 and 1722 Mohm (at least 100).
+     - Input pair common centroid (A A B B over B B A A) in four isolated
+       p-wells, each on its device's source, with dummies. Folding sources
+       common centroid over two rows. Degeneration and top-source resistors
+       interleaved. gm_rout reads 1826, 1481 and 1740 Mohm (at least 100).
    * - integrator
      - 651.4 x 805.3 um
      - OPEN
@@ -673,7 +688,7 @@ the gm and integrator as schematics (section 7).
 
 .. figure:: layout_gm.png
 
-   Figure 8.2. The transconductor, from the GDS of commit 8d21161.
+   Figure 8.2. The transconductor, from the GDS of commit 0d3242b.
 
 .. figure:: layout_integrator.png
 

@@ -9,10 +9,11 @@ The plan was reviewed before any circuit was designed, by reviewers who had
 only the requirements, the plan, the locked limits and the tool notes. A
 second reading of the plan and the specification added DR-15 to DR-18, a
 reading of the first circuit's netlists and benches added DR-19 to DR-22,
-its failure notes added DR-23, the drawn integrator added DR-24, and the
-crossed corners added DR-25 and DR-26. The table below keeps each finding
-with its failing case, its severity, the fix and the test or run that
-covers it. "Pending" names the part of the project that will carry the test
+its failure notes added DR-23, the drawn integrator added DR-24, the
+crossed corners added DR-25 and DR-26, and the noise row at the ends of the
+supply and temperature ranges added DR-38. The table below keeps each
+finding with its failing case, its severity, the fix and the test or run
+that covers it. "Pending" names the part of the project that will carry the test
 and stands in signoff/pending until then.
 
 .. list-table::
@@ -42,11 +43,11 @@ and stands in signoff/pending until then.
        effect moves Gm by 0.1 to 0.2 %, read as 0.2 to 0.45 degrees with the
        residual baseline.
      - Serious
-     - Input pair with its bulk on its common source (an isolbox in layout;
-       its diodes are left out of the simulated netlist), regulated cascodes
-       that follow the common source node, cascoded tail; sense sinks of at
-       least 10 Mohm.
-     - gm_delta row (benches/gm_dc.spice), pending at 89 to 258 ppm;
+     - Input pair with its bulk on its own sources (isolated wells in
+       layout; their diodes are left out of the simulated netlist),
+       regulated cascodes that follow the common source node, cascoded
+       tail; sense sinks of at least 10 Mohm.
+     - gm_delta row (benches/gm_dc.spice), pending at 118 to 254 ppm;
        sense_rout row (benches/sink_rout.spice); phase_error at ss_cold and
        ff_hot, pending with the loop.
    * - DR-3
@@ -230,9 +231,9 @@ and stands in signoff/pending until then.
        its output with two gm replicas, with the integrating and with the
        blanked load.
      - booster_phase_margin_int and booster_phase_margin_blank rows
-       (benches/stability.spice), at least 45 degrees on each side: 82.6,
-       83.2 and 82.0 degrees integrating, 81.9, 82.6 and 81.2 degrees
-       blanked at tt, ss_cold and ff_hot (signoff sim at commit c236802).
+       (benches/stability.spice), at least 45 degrees on each side: 81.6,
+       82.5 and 80.7 degrees integrating, 81.5, 82.6 and 80.2 degrees
+       blanked at tt, ss_cold and ff_hot (signoff run at commit 0d3242b).
    * - DR-24
      - The two C_int of 250 pF are 0.333 mm² of MIM. The kit's DRC deck
        recommends at most 0.1748 mm² of MIM on a whole chip (MIM.gR), and
@@ -250,18 +251,26 @@ and stands in signoff/pending until then.
        it while the drive is off. The gm noise reads 14.55 nV/rtHz against
        12, and the Gm change 961 ppm against 100.
      - Serious
-     - Open. The top-source drop and the degeneration trade headroom against
-       noise at every corner, so the fix is a resizing of the gm, not a
-       single value.
+     - Booster loads on vref and top sources of 312 um (DR-38): 11.27
+       nV/rtHz. The Gm change, 410 ppm, is open.
      - make crossed (doc/run_record.rst, section 8), outside CI; pending as
-       crossed_gm_noise and crossed_gm_delta.
+       crossed_gm_delta.
    * - DR-26
      - At ss, -20 C and 3.0 V with rsil at bcs the offset pump reads 10.66
        mdeg/mV against 8. Runs with only rsil or only cmim at bcs put the
        rise on the gm's resistors, not on the integrator's state.
      - Moderate
-     - Open. The path that moves the pumped charge has not been found.
-     - make crossed, outside CI; pending as crossed_ota_offset_pump.
+     - The booster loads' gate moved from pb, whose rsil drop set the
+       pair's Vds (0.19 V here), to vref (DR-38): 4.10 mdeg/mV.
+     - make crossed, outside CI, with the offset pump deck of commit
+       1c30e66.
+   * - DR-38
+     - ss or tt devices at 85 C: gm noise 12.53 and 12.05 nV/rtHz against
+       12, mostly from the pair's bulk on cn.
+     - Moderate
+     - Pair bulk on its own sources, booster loads on vref, wider top
+       sources.
+     - gm_noise_range row.
 
 2 Cases checked and not adopted
 ===============================

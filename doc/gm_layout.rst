@@ -10,9 +10,9 @@ script that places the kit's own sg13_hv device, rsil, rhigh and cap_cmim
 generators from libs.tech/magic, wires them and writes build/layout/gm.gds.
 Magic leaves EXTBlock and nSD off its rhigh cells, so layout/rhigh_marks.py
 adds them to the GDS (`make layout_gm` runs both). The block measures
-181.2 um by 386.8 um (70,094 um²).
+183.0 um by 403.3 um (73,811 um²).
 
-The devices stand in ten rows. Every source and drain strip, and every gate,
+The devices stand in eleven rows. Every source and drain strip, and every gate,
 is brought straight up or down on metal3 to a metal4 track of its net in the
 channel above or below its row: drains and gates go up, sources go down.
 Nets that reach more than one channel, and every port, run on metal5 spines
@@ -38,25 +38,30 @@ TopMetal1. The rows are listed below from the bottom up.
      - XMS1 to XMS6 mirrored about the row's middle, XMA2 to XMA4, XMA7,
        XMA8, XMD2 to XMD6
    * - pair, lower
-     - XM1 and XM2 in units of 12 fingers, A B B A
+     - XM1 and XM2 in units of 12 fingers, A A B B, each pair of units in
+       an isolated p-well on its source
    * - pair, upper
-     - the same units, B A A B
+     - the same units, B B A A
    * - follower
      - XMF with XMG1 and XMG2 in one isolated p-well on fg, XMH1 and XMH2
        each in its own on gp and gn
-   * - folding sources
-     - XMP1 and XMP2 in halves of 13 fingers, A B B A, and XMR3, with n-well
-       taps between the halves
+   * - folding sources, lower
+     - XMP1 and XMP2 in quarters of 13 fingers of 6 um, A B B A, with
+       n-well taps between the quarters
+   * - folding sources, upper
+     - the same quarters, B A A B, and XMR3
    * - pMOS
      - XMG3, XMG4, XMV2, XMA5, XMA6, XMD1, XMD7 to XMD12 in one n-well on
        vdda; XMC1 and XMC2 each in an n-well of its own on its source
    * - capacitors
      - XCF as 3 by 3 units of 21.065 um, plates bridged; XCB1, XCB2
 
-The input pair is common centroid over its two rows. Each row ends in a
-dummy of two fingers whose gate, source and drain sit on cn, and taps on cn
-stand at both ends and in the middle of each row. Both rows share one
-isolated p-well on cn.
+The input pair is common centroid over its two rows, and so are the folding
+sources, which share one n-well on vdda. Each of the pair's four isolated
+p-wells holds two units of one device, with its bulk on that device's
+source (sp or sn). Each well ends in a dummy of two fingers on both sides
+whose gate, source and drain sit on the well's net, and taps on that net
+stand at both ends and in the middle of the well.
 
 Long resistors are split into series segments of one length, and each
 segment turns the chain around, so the joints alternate between the channels
@@ -65,7 +70,7 @@ a MIM to 30 um a side, so XCF is written in the schematic as the nine units
 that are drawn (w = l = 21.065 um, m = 9), 3,993.6 um² against 3,994.2 um²
 for the 63.2 um square it replaced.
 
-The four isolated p-wells are drawn by the kit's hvdeep_nwell_draw procedure
+The seven isolated p-wells are drawn by the kit's hvdeep_nwell_draw procedure
 (nBuLay, n-well ring and tie ring on vdda), with the tie diffusion and the
 n-well widened outwards to meet TGO.f. They measure as listed below, to the
 outer edge of the n-well ring. Their isolbox devices are not in
@@ -79,10 +84,10 @@ cells/gm.spice (signoff/pending, gm_isolbox).
      - Net
      - l (um)
      - w (um)
-   * - input pair
-     - cn
-     - 120.67
-     - 48.11
+   * - input pair, four wells
+     - sp, sn
+     - 71.45
+     - 17.56
    * - follower and boosters
      - fg
      - 60.56
@@ -123,7 +128,7 @@ lowest track, as listed below.
 ========
 
 `signoff run signoff/gm.toml` judges the block alone at the three locked
-corners. The run of commit b806f08 gave the results below, with the row
+corners. The run of commit 0d3242b gave the results below, with the row
 simulated on the netlist that Magic extracted (capacitance only).
 
 .. list-table::
@@ -137,9 +142,9 @@ simulated on the netlist that Magic extracted (capacitance only).
    * - LVS
      - 60 devices and 8 ports match
    * - Wiring capacitance
-     - 2,979 fF
+     - 3,186 fF
    * - gm_rout (at least 100 Mohm)
-     - 1851 Mohm at tt, 1501 Mohm at ss_cold, 1722 Mohm at ff_hot
+     - 1826 Mohm at tt, 1481 Mohm at ss_cold, 1740 Mohm at ff_hot
 
 The row is the output resistance per side of benches/gm_dc.spice, with the
 outputs held at their own common mode. The architecture (section 4, Blocks
@@ -156,13 +161,13 @@ figures of that bench on the extracted netlist, listed below.
      - ss_cold
      - ff_hot
    * - Gm (mS)
-     - 0.2847
-     - 0.3038
-     - 0.2624
+     - 0.3189
+     - 0.3408
+     - 0.2936
    * - Gm change, drive on to off (ppm)
-     - 147
-     - 72
-     - 256
+     - 168
+     - 95
+     - 260
    * - Supply current (uA)
      - 169.3
      - 169.3
@@ -170,10 +175,10 @@ figures of that bench on the extracted netlist, listed below.
    * - Output common mode below vdda (V)
      - 1.045
      - 1.068
-     - 1.023
+     - 1.024
 
-Most of the wiring capacitance sits on vss (1,010 fF), cn (437 fF) and vdda
-(348 fF). The matched nets carry the capacitance listed below, summed from
+Most of the wiring capacitance sits on vss (1,024 fF), vdda (456 fF) and pb
+(357 fF), which reaches both rows of folding sources. The matched nets carry the capacitance listed below, summed from
 the same extracted netlist.
 
 .. list-table::
@@ -186,28 +191,28 @@ the same extracted netlist.
      - fF
    * - inp
      - inn
-     - 224.2
-     - 224.0
+     - 217.0
+     - 216.7
    * - sp
      - sn
-     - 148.5
-     - 160.9
+     - 260.8
+     - 279.0
    * - xp
      - xn
-     - 290.4
-     - 277.4
+     - 335.9
+     - 324.2
    * - outp
      - outn
-     - 77.0
-     - 72.5
+     - 80.8
+     - 75.3
    * - bp
      - bn
-     - 79.9
-     - 74.2
+     - 83.5
+     - 76.6
    * - gp
      - gn
-     - 72.7
-     - 63.6
+     - 75.8
+     - 67.2
 
 The differences come from the track and spine lengths, which follow where
 each net's pins stand in its rows, not from the devices.
@@ -215,5 +220,5 @@ each net's pins stand in its rows, not from the devices.
 4 Picture
 =========
 
-doc/layout_gm.png shows the GDS of commit 8d21161, drawn by doc/plot_block.py
+doc/layout_gm.png shows the GDS of commit 0d3242b, drawn by doc/plot_block.py
 (`make layout_gm_png`).

@@ -184,10 +184,10 @@ tracked-phase figure uses the rounded delays unless it says otherwise.
 4 Results
 =========
 
-The figures below come from the model bench in the CI run of commit
-e22d83e, one run a corner on the schematic block netlists with the drawn
-chopper's extraction, with the trim codes of benches/trim.spice held at
-every corner.
+The figures below come from the model bench in ``signoff run
+signoff/heiss_phase.toml`` at commit 0d3242b, one run a corner on the
+schematic block netlists with the drawn chopper's extraction, with the trim
+codes of benches/trim.spice held at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -198,25 +198,25 @@ every corner.
      - ss_cold
      - ff_hot
    * - resolution_mdeg (row: 3, stretch 1.5)
-     - 0.457
-     - 0.511
-     - 0.417
+     - 0.413
+     - 0.464
+     - 0.375
    * - curve_error_deg (row: 0.25)
      - 0.244
+     - 0.250
      - 0.256
-     - 0.259
    * - curve_error_short_deg
      - 0.271
      - 0.368
      - 0.276
    * - tracked_error_deg
      - 0.150
-     - 0.140
+     - 0.150
      - 0.150
    * - long_error_deg
      - 0.133
-     - 0.121
-     - 0.123
+     - 0.129
+     - 0.125
    * - quantization_deg
      - 0.095
      - 0.095
@@ -227,12 +227,12 @@ every corner.
      - 0.084
    * - history_deg
      - 0.178
-     - 0.179
-     - 0.179
+     - 0.178
+     - 0.177
    * - gm_step_deg
      - 0.000
-     - 0.021
-     - 0.053
+     - 0.028
+     - 0.052
    * - bias_step_deg
      - 0.000
      - 0.005
@@ -242,21 +242,21 @@ every corner.
      - 0.071
      - 0.141
    * - comparator_deg
-     - 0.0021
-     - 0.0027
-     - 0.0016
+     - 0.0019
+     - 0.0024
+     - 0.0015
    * - pairing_deg
      - 0.004
      - 0.004
      - 0.004
    * - ota_leak_mdeg_per_mv
-     - 0.078
-     - 0.114
-     - 0.071
+     - 0.070
+     - 0.103
+     - 0.063
    * - swing_v
-     - 0.017
-     - 0.467
-     - 0.681
+     - 0.019
+     - 0.524
+     - 0.761
    * - baseline_mv
      - -0.01
      - 9.03
@@ -282,9 +282,9 @@ every corner.
      - -14.6
      - -14.5
    * - gm_bias_gain
-     - 0.426
-     - 0.398
-     - 0.461
+     - 0.463
+     - 0.435
+     - 0.498
    * - drive_step_us, drive_recovery_ns
      - 20.7, 155
      - 21.0, 143
@@ -296,7 +296,7 @@ the long-run phase by up to 0.084 degrees, over the 0.05 degrees of its
 budget line. The controller's defaults in the co-simulation wrapper are
 ticks 541 and 559.
 
-The curve misses its row at ss_cold and ff_hot by 0.006 and 0.009 degrees.
+The curve misses its row at ff_hot by 0.006 degrees.
 Before commit 4e4171b the bench reference drew its input side from a fixed
 supply, every sense current then fell by about 0.23 % while the drive was
 off, and the curve missed by 1.8 and 1.1 degrees (doc/failures.rst 6.3).

@@ -679,17 +679,18 @@ level-up, and it printed comp_errors = 0 and a decision of 2.4 to 2.8 ns at
 every crossed corner. The drive bench ran its 30 samples at each corner, as
 its row asks.
 
-``make crossed`` ran commit 71c100f, schematic, one ngspice thread a run and
-two runs at a time, beside six other simulations on the machine. The table
-gives each row's worst figure at each corner as signoff printed it
+``make crossed`` ran commit 0d3242b, schematic, one ngspice thread a run and
+two runs at a time, beside three loop runs (section 3.6), in 13 minutes.
+The table gives each row's worst figure at each corner as signoff printed it
 (build/crossed/BENCH/spec/table.md and values.csv). The target prints every
 table and then exits non-zero, because signoff sim does so for a missed row,
-and at this commit it did. Commit f6d4a97 brought in the drawn gm and
-integrator, which heiss_phase.toml does not yet simulate, and their
-schematics changed only in comments and in the gm's 6 pF lag capacitor, now
-nine cmim devices of the same total area. At f6d4a97 gm_dc and noise at the
-four corners, the model bench at ff_hot_wcs and offset_pump at ss_cold_bcs
-gave the same figures (10.66 mdeg/mV, 0.551 degrees).
+and at this commit it did. The noise bench also printed the project's row
+gm_noise_range, whose supply and temperature sweep it ran at each crossed
+corner (at most 11.27 nV/rtHz). The offset pump deck stopped at ss_cold_3v6
+with "timestep too small" (doc/failures.rst 4.17), so its column holds the
+deck of commit 1c30e66, which loads pd with the macro's wiring, run by
+``signoff sim build/crossed/heiss_phase.toml offset_pump`` at the four
+corners on the same cells.
 
 .. list-table::
    :header-rows: 1
@@ -721,27 +722,27 @@ gave the same figures (10.66 mdeg/mV, 0.551 degrees).
    * - gm_dc
      - gm_delta (ppm)
      - at most 100
-     - 134.3
-     - 255.0
-     - 140.0
-     - 960.8
+     - 156.7
+     - 256.8
+     - 114.5
+     - 409.6
      - missed at all four
    * - gm_dc
      - gm_rout (Mohm)
      - at least 100
-     - 1938
-     - 1689
-     - 1438
-     - 1694
+     - 1940
+     - 1699
+     - 1481
+     - 1765
      - met
    * - noise
      - gm_noise (nV/rtHz)
      - at most 12
-     - 9.049
-     - 11.65
-     - 8.738
-     - 14.55
-     - missed at ff_hot_wcs
+     - 8.140
+     - 10.41
+     - 7.840
+     - 11.27
+     - met
    * - startup
      - bias_startup (us)
      - at most 100
@@ -754,34 +755,34 @@ gave the same figures (10.66 mdeg/mV, 0.551 degrees).
      - pd_current (uA)
      - at most 2
      - 0.0029
-     - 0.0112
+     - 0.0125
      - 0.0024
-     - 0.0158
+     - 0.0185
      - met
    * - model
      - resolution (mdeg)
      - at most 3
-     - 0.498
-     - 0.427
-     - 0.490
-     - 0.481
+     - 0.451
+     - 0.385
+     - 0.445
+     - 0.401
      - met, stretch met
    * - model
      - model_curve (deg)
      - at most 0.25
-     - 0.231
-     - 0.262
-     - 0.261
-     - 0.551
-     - missed at three
+     - 0.267
+     - 0.264
+     - 0.307
+     - 0.391
+     - missed at all four
    * - offset_pump
      - ota_offset_pump (mdeg/mV)
      - at most 8
-     - 4.22
-     - 4.42
-     - 10.66
-     - 4.63
-     - missed at ss_cold_bcs
+     - 4.16
+     - 4.01
+     - 4.10
+     - 4.86
+     - met
    * - chopper_ron
      - chopper_ron (kohm)
      - at most 10
@@ -793,10 +794,9 @@ gave the same figures (10.66 mdeg/mV, 0.551 degrees).
 
 The stability bench is not part of the target. It was run at the two
 crossings where cmim is at bcs and the devices are at either extreme, with
-``signoff sim build/crossed/heiss_phase.toml stability --corner
-ff_hot_3v0,ss_cold_bcs -j 2`` after ``make crossed``, at the same commit.
-Each run took about 22 minutes. Every stability row was met, as the table
-shows.
+``signoff sim`` of the same configuration copy at commit 1c30e66, whose
+cells are those of 0d3242b. Each run took under 6 minutes beside the loop
+runs. Every stability row was met, as the table shows.
 
 .. list-table::
    :header-rows: 1
@@ -811,85 +811,46 @@ shows.
      - 91.52
    * - cmfb_phase_margin (deg)
      - at least 45
-     - 80.10
+     - 80.09
      - 75.94
    * - cm_settling (us)
      - at most 50
-     - 36.87
-     - 33.85
+     - 36.90
+     - 33.84
    * - booster_phase_margin_int (deg)
      - at least 45
-     - 82.00
-     - 82.47
+     - 80.69
+     - 80.86
    * - booster_phase_margin_blank (deg)
      - at least 45
-     - 81.20
-     - 81.62
+     - 80.27
+     - 80.56
 
-The transconductor misses at ff_hot_wcs, where only the passives differ from
-ff_hot. Every cell and bench of 71c100f is as at 65bb8dc, whose CI run gives
-the locked figures here. rsil at wcs and 85 C raises each degeneration
-resistor and lowers Gm from 0.265 to 0.234 mS. The top source's own rsil
-then drops 0.254 V, and with the drive off (input common mode vdda - 0.15 V)
-XMP1 is left with 0.137 V from source to drain, against 0.249 V at
-ff_hot_3v0 and at ff_hot in the CI run of 65bb8dc (operating points printed
-by gm_dc). The top source near triode gives the Gm step of 961 ppm and the
-noise of 14.55 nV/rtHz with the drive off. With the drive on the noise still
-reads 12.08 nV/rtHz. A .noise run of the noise bench's deck at ff_hot_wcs
-with the drive on, with its control block changed to print each device's
-share (build/crossed/scratch_noise, not part of the project), put the
-largest input-referred shares at 5.3 nV/rtHz for each degeneration resistor,
-4.7 for each pair device and 3.8 for each top-source resistor. A mend trades
-the degeneration and the top source's drop against the pair's headroom at
-ss_cold and the noise at every corner, so it is not a size change in one
-block, and the gm is also being drawn. Both misses are listed in
-signoff/pending (crossed_gm_noise, crossed_gm_delta).
+The transconductor meets its noise row at every crossed corner. Its
+largest figure, at ff_hot_wcs, is set with the drive off, where XMP1 keeps
+0.165 V from source to drain (operating point of the gm_dc deck). The Gm
+change misses at all four corners, most at ff_hot_wcs for the same reason
+and elsewhere through the follower's DIBL as at the locked corners. Both
+Gm misses are listed in signoff/pending (crossed_gm_delta).
 
-The model takes the Gm step into its error terms. At ff_hot_wcs it reads
-0.104 degrees for the Gm step, a tracked-error estimate of 0.285 degrees
-against 0.13 to 0.16 degrees at the other corners, and the curve error of
-0.551 degrees. These are model figures, not the loop row, which is judged on
-transistors. model_curve is listed as crossed_model_curve.
+The model takes the Gm step into its error terms, and its curve error
+misses at all four corners. It moves with the size and sign of the Gm
+step. A scratch script outside the project, which called the model's
+curve_error_deg on the ss_cold block figures of commit 5df6245 with only
+gm_on changed, read 0.256 degrees for a Gm step of +50 to +100 ppm and
+0.298 to 0.307 degrees for 0 to -100 ppm. These are model figures, not the loop row, which is judged on
+transistors. model_curve is listed as crossed_model_curve. The model bench
+run at ss devices with wcs passives, 85 C and 3.0 V (``signoff sim`` of a
+copy of the configuration with that corner added, commit 0d3242b) reads
+0.349 degrees there, a corner outside the target, listed with it.
 
-offset_pump reads 10.66 mdeg/mV at ss_cold_bcs against 4.22 to 4.63 at the
-other crossed corners and 5.15 at ss_cold in the CI run of 65bb8dc. Gm rises
-to 0.345 mS and C_int falls to 225 pF there, so the bench's fixed 10 mV
-baseline leaves the integrator at -0.58 V instead of -0.43 V. Four runs of
-the same bench outside the target, at the same commit, apportion the rise.
-Two set the baseline with --at base so that each corner held the other's
-integrator state. The bench takes its gain from a 10 mV baseline, so their
-printed figures were scaled by base / 10 mV by hand. Two more ran ss_cold
-with only rsil or only cmim at bcs, from a second copy of the configuration
-(build/crossed/diag.toml). The table lists the four.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - State at the start of the window
-     - Printed (mdeg/mV)
-     - Scaled (mdeg/mV)
-   * - ss_cold_bcs, 7.47 mV baseline
-     - -0.436 V
-     - 11.24
-     - 8.39
-   * - ss_cold, 13.4 mV baseline
-     - -0.580 V
-     - 4.36
-     - 5.84
-   * - ss_cold, rsil at bcs
-     - -0.458 V
-     - 13.48
-     - 13.48
-   * - ss_cold, cmim at bcs
-     - -0.505 V
-     - 4.39
-     - 4.39
-
-The rise follows rsil at bcs, the gm's resistors being the only rsil and
-rhigh in the chain, and not the integrator's state or cmim. Which of the
-gm's resistors moves the pumped charge was not found, so the miss is listed
-as crossed_ota_offset_pump.
+The offset pump had read 10.66 mdeg/mV at ss_cold_bcs while the boosters'
+loads XMG3 and XMG4 took their gate from pb, which carries the top-source
+replica's rsil drop. rsil at bcs then lowered the booster current, and the
+pair's Vds fell to 0.19 V. With only those two gates moved to vref, in a
+scratch copy of the gm at the same commit, the deck read 4.49 mdeg/mV at
+ss_cold_bcs, and the gm of commit 0d3242b, which has that change, reads
+4.10.
 
 9 Drawn blocks in the whole-macro configuration
 ===============================================
@@ -938,3 +899,59 @@ and the supply deck at tt (351.9 uA). The offset pump and stability decks of
 commit 9fd8461 read 4.65 mdeg/mV and, at tt, an OTA margin of 91.4 degrees,
 a CMFB margin of 72.5 degrees, 36.8 us of settling and booster margins of
 82.6 and 81.9 degrees.
+
+10 Transconductor noise over the ranges
+=======================================
+
+The project's row gm_noise_range runs the noise deck with each process and
+the passives of its locked corner at 3.0 and 3.6 V and at -20 and 85 C. The
+table gives its figures from ``signoff run signoff/heiss_phase.toml`` at
+commit 0d3242b on the gm's schematic, and from ``signoff sim`` of the same
+deck at commit 1c30e66 (whose cells are those of 0d3242b) in a copy of the
+configuration that takes the gm from its Magic extraction (capacitance
+only). The supply changes the figures by less than 0.01 nV/rtHz, so each
+entry is the larger of 3.0 and 3.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices, passives
+     - Temperature
+     - Schematic (nV/rtHz)
+     - Extracted (nV/rtHz)
+   * - tt, typical
+     - -20 C
+     - 7.91
+     - 7.79
+   * - tt, typical
+     - 85 C
+     - 10.71
+     - 10.59
+   * - ss, wcs
+     - -20 C
+     - 8.14
+     - 8.03
+   * - ss, wcs
+     - 85 C
+     - 11.02
+     - 10.90
+   * - ff, bcs
+     - -20 C
+     - 7.67
+     - 7.55
+   * - ff, bcs
+     - 85 C
+     - 10.41
+     - 10.30
+
+With the passives crossed, the extracted gm read 11.26 nV/rtHz at ff, 85 C
+and 3.6 V with wcs passives and 10.37 at ss, 85 C and 3.0 V with bcs
+passives, the largest figures of that run. The same copy printed a Gm
+change of 168, 95 and 260 ppm at tt, ss_cold and ff_hot (439 at ff, 85 C,
+wcs) and an output resistance of at least 1472 Mohm.
+
+A .noise breakdown of the schematic at ss with wcs passives, 85 C and
+3.0 V (commit 1c30e66), written out by a scratch copy of the deck outside
+the project, puts the largest shares of the noise power in the pair
+(40 %), the degeneration rsil (27 %) and the top sources' rsil (20 %).
+Before commit 0d3242b the same breakdown gave 30, 37 and 19 %.

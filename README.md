@@ -33,9 +33,11 @@ paper 19.8).
 ## 2 Results
 
 The table lists every row of the specification and the project's own rows
-with the figures of the CI run of commit e22d83e (`.ci/run` in a fresh
-clone, 40.7 minutes, `signoff run` ending SIGNOFF OPEN for heiss_phase and
-integrator and SIGNOFF PASS for chopper and gm; one ngspice thread a run).
+with the figures of `signoff run signoff/heiss_phase.toml` and `signoff run
+signoff/gm.toml` at commit 0d3242b (the configurations that CI runs,
+SIGNOFF OPEN for heiss_phase with 22 of 30 rows met, SIGNOFF PASS for gm;
+one ngspice thread a run), of the CI run of commit e22d83e for the chopper
+and integrator rows, and of the offset pump deck of commit 1c30e66.
 heiss_phase simulates the drawn chopper from its extraction and every other
 block as a schematic.
 Rows marked pending are listed in signoff/pending with their reasons.
@@ -46,31 +48,32 @@ Rows marked pending are listed in signoff/pending with their reasons.
 | phase_track (44, 46 deg) | <= 0.25 deg | pending (0.125, 0.000 deg outside CI) | | | loop; outside CI at commit e274198, schematic chopper |
 | phase_error_mismatch (8 samples, 3.0 V) | <= 0.25 deg | pending | | | loop, schematic |
 | wakeup | <= 500 us | 317.5 us | 317.5 us | 317.5 us | wakeup, extracted chopper |
-| pd_current | <= 2 uA | | | 0.0157 uA | pd, extracted chopper |
-| supply_current | <= 500 uA | 351.9 uA | | | supply, extracted chopper |
-| gm_noise | <= 12 nV/rtHz | 10.13 | 9.05 | 11.65 | noise, extracted chopper, gm schematic, .noise estimate |
+| pd_current | <= 2 uA | | | 0.0185 uA | pd, extracted chopper |
+| supply_current | <= 500 uA | 352.2 uA | | | supply, extracted chopper |
+| gm_noise | <= 12 nV/rtHz | 9.09 | 8.14 | 10.41 | noise, extracted chopper, gm schematic, .noise estimate |
+| gm_noise_range (project; 3.0, 3.6 V, -20, 85 C) | <= 12 nV/rtHz | 10.71 | 11.02 | 10.41 | noise, as gm_noise, worst at 85 C |
 | drive_regulation (30 samples, code 0) | <= 1 % | | 0.00083 to 0.00091 % | | drive, schematic |
 | ota_phase_margin | >= 60 deg | 91.4 deg | 91.3 deg | 91.5 deg | stability, extracted chopper |
 | cmfb_phase_margin | >= 45 deg | 72.5 deg | 65.3 deg | 79.9 deg | stability, extracted chopper |
 | cm_settling | <= 50 us | 36.8 us | 38.8 us | 35.7 us | stability, extracted chopper |
 | bias_startup | <= 100 us | 9.91 us | 9.86 us | 9.85 us | startup, schematic (the supply ramp itself is 10 us) |
-| resolution | <= 3 mdeg | 0.457 mdeg | 0.511 mdeg | 0.417 mdeg | model, on block figures with the extracted chopper, .noise estimate |
-| resolution_stretch | <= 1.5 mdeg | 0.457 mdeg | 0.511 mdeg | 0.417 mdeg | model (stretch) |
-| model_curve | <= 0.25 deg | 0.244 deg | 0.256 deg | 0.259 deg | model, OSR 16384; missed at ss_cold and ff_hot |
+| resolution | <= 3 mdeg | 0.413 mdeg | 0.464 mdeg | 0.375 mdeg | model, on block figures with the extracted chopper, .noise estimate |
+| resolution_stretch | <= 1.5 mdeg | 0.413 mdeg | 0.464 mdeg | 0.375 mdeg | model (stretch) |
+| model_curve | <= 0.25 deg | 0.244 deg | 0.250 deg | 0.256 deg | model, OSR 16384; missed at ff_hot |
 | model_agreement | <= 0.15 deg | pending (0.125 deg outside CI) | | | agreement; outside CI at commit b6370ee |
 | logic_bench | 0 failures | 0 | | | logic, Icarus |
 | logic_reset | 0 unknown outputs | 0 | | | logic, Icarus |
 | flow_violations, setup_slack, hold_slack | 0, >= 0 ns, >= 0 ns | 0, 56.122 ns (slow), 0.108 ns (fast) | | | flow, OpenROAD |
-| gm_delta (project) | <= 100 ppm | 159 ppm | 89 ppm | 258 ppm | gm_dc, schematic; missed |
-| gm_rout (project) | >= 100 Mohm | 1860 | 1509 | 1768 | gm_dc, schematic |
+| gm_delta (project) | <= 100 ppm | 173 ppm | 118 ppm | 254 ppm | gm_dc, schematic; missed |
+| gm_rout (project) | >= 100 Mohm | 1854 | 1487 | 1773 | gm_dc, schematic |
 | sense_rout (project) | >= 10 Mohm | 47.3 | 47.6 | 43.4 | sink_rout, schematic |
-| ota_offset_pump (project) | <= 8 mdeg/mV | 4.65 | 5.52 | 4.57 | offset_pump, extracted chopper |
+| ota_offset_pump (project) | <= 8 mdeg/mV | 4.08 | 5.19 | 3.86 | offset_pump, extracted chopper, deck of commit 1c30e66 |
 | cosim_latency (project) | 0 | 0 | | | latency, controller and bridges only |
-| booster_phase_margin_int (project) | >= 45 deg | 82.6 deg | 83.2 deg | 82.0 deg | stability, extracted chopper |
-| booster_phase_margin_blank (project) | >= 45 deg | 81.9 deg | 82.6 deg | 81.2 deg | stability, extracted chopper |
+| booster_phase_margin_int (project) | >= 45 deg | 81.6 deg | 82.5 deg | 80.7 deg | stability, extracted chopper |
+| booster_phase_margin_blank (project) | >= 45 deg | 81.5 deg | 82.6 deg | 80.2 deg | stability, extracted chopper |
 | integrator_swing_p, _n (project) | <= 0.9 V | pending (0.195, 0.187 V outside CI) | pending (0.50, 0.49 V outside CI) | pending (0.73 V over 12 decisions) | loop; outside CI at commits e274198 (tt) and dab58f2 |
 | chopper_ron (chopper, drawn) | <= 10 kohm | 3.79 | 5.04 | 3.05 | chopper_ron, extracted (signoff/chopper.toml, DRC and LVS clean) |
-| gm_rout (gm, drawn) | >= 100 Mohm | 1851 | 1501 | 1722 | gm_dc, extracted (signoff/gm.toml, DRC and LVS clean) |
+| gm_rout (gm, drawn) | >= 100 Mohm | 1826 | 1481 | 1740 | gm_dc, extracted (signoff/gm.toml, DRC and LVS clean) |
 | integrator_cint (integrator, drawn) | >= 165 pF | 250.8 | 275.6 | 226.0 | integrator_cint, extracted (signoff/integrator.toml, LVS clean, DRC open on MIM.gR) |
 
 The wake-up and supply decks run the whole macro to their end at every
@@ -142,8 +145,8 @@ corners that the locked set leaves out: ss at -20 C and 3.6 V, ff at 85 C
 and 3.0 V, and the two locked extremes with the passives (rsil, cmim, HBT)
 at the opposite extreme to the transistors. The corners are in
 benches/crossed_corners.toml, added to copies of both configurations in
-build/crossed, and the rows of each bench are judged at them. It took 41
-minutes on two cores at commit 71c100f and prints each bench's table; the
+build/crossed, and the rows of each bench are judged at them. It took 13
+minutes on two cores at commit 0d3242b and prints each bench's table; the
 result is in doc/run_record.rst.
 
 The datasheet is doc/datasheet.rst. `make datasheet_plots` runs the model
@@ -190,10 +193,11 @@ caught by LVS.
 `make layout_gm` draws the transconductor the same way (layout/gm.tcl, then
 layout/rhigh_marks.py for the marks that Magic leaves off rhigh), and
 signoff/gm.toml judges it alone: DRC, LVS against cells/gm.spice, and the
-output resistance per side on the extracted netlist. At commit b806f08 it
-passed, with 1501 Mohm at ss_cold against 100 Mohm (doc/gm_layout.rst).
-Its isolboxes are drawn but not in the netlist, since signoff knows no
-isolbox device (signoff/pending).
+output resistance per side on the extracted netlist. At commit 0d3242b it
+passed, with 1481 Mohm at ss_cold against 100 Mohm (doc/gm_layout.rst).
+The input pair sits in four isolated p-wells, each on the source of its
+device. The isolboxes are drawn but not in the netlist, since signoff knows
+no isolbox device (signoff/pending).
 
 `make layout_integrator` draws the integrator with its OTA
 (layout/integrator.tcl), and signoff/integrator.toml judges it alone: DRC,
@@ -202,11 +206,12 @@ C_int is 200 MIM units in a common-centroid array. The two C_int need twice
 the MIM area that the kit's deck recommends for a whole chip (MIM.gR, design
 review DR-24), which keeps that configuration open.
 
-heiss_phase.toml simulates the drawn gm and chopper from their extraction
-(capacitance only). The integrator stays a schematic there, with its
-bottom-plate and wiring loads estimated in cells/heiss_phase.spice and in
-the benches that hold it, because its extraction made the offset pump and
-stability decks run past their limits (signoff/pending).
+heiss_phase.toml simulates the drawn chopper from its extraction
+(capacitance only). The gm and the integrator stay schematics there, the
+integrator with its bottom-plate and wiring loads estimated in
+cells/heiss_phase.spice and in the benches that hold it, because their
+extraction made the offset pump and stability decks run past their limits
+(signoff/pending).
 
 `.ci/run` installs the Python packages, checks the flow's tools, and runs
 `make test`.
