@@ -224,9 +224,9 @@ signoff/heiss_phase.toml`` at commit 0d3242b, the configuration that CI
 runs, with C_int of 250 pF a side, the chopper's stack nodes loaded and the
 sink codes of the trim search. ota_offset_pump comes from ``signoff sim``
 of its deck at commit 1c30e66, which loads pd with the macro's wiring. The loop runs of section 7 were made at
-commits e274198 and b6370ee (tt) and dab58f2 (ss_cold and ff_hot), all with
-the chopper's schematic, and at dab58f2 with the bench reference still on a
-fixed supply.
+commit 0d3242b (tt, the chopper's extraction) and at dab58f2 (ss_cold and
+ff_hot, the chopper's schematic and the bench reference still on a fixed
+supply).
 
 4.1 Supply and wake-up
 ----------------------
@@ -266,21 +266,21 @@ macro with the controller in co-simulation.
 Row                   Min    Max    tt       ss_cold  ff_hot   Unit  Bench and run
 ====================  =====  =====  =======  =======  =======  ====  ==================================================
 phase_error                  0.25   pending  pending  pending  deg   loop, schematic. Pending because a run of 34
-                                                                     periods costs about 250 s of CPU per drive
-                                                                     period at tt, over two hours, and stops at its
-                                                                     5-minute CI limit. Outside CI 0.000 deg at tt
-                                                                     (b6370ee) and 0.75 deg at ss_cold (dab58f2)
+                                                                     periods costs about 115 s of CPU per drive
+                                                                     period at tt, about 65 minutes, and stops at
+                                                                     its 5-minute CI limit. Outside CI 0.000 deg at
+                                                                     tt (0d3242b) and 0.75 deg at ss_cold (dab58f2)
 phase_track                  0.25   pending                    deg   loop, schematic, at 44 and 46 degrees. Pending
                                                                      for the same reason. Outside CI 0.125 and
-                                                                     0.000 deg (e274198)
+                                                                     0.000 deg (0d3242b)
 phase_error_mismatch         0.25   pending                    deg   loop, schematic, 8 samples at 3.0 V. Pending
-                                                                     because each sample needs over two hours
+                                                                     because each sample needs about an hour
 integrator_swing_p           0.9    pending  pending  pending  V     loop, schematic. Pending because the loop deck,
                                                                      which prints it, stops at its CI limit.
-                                                                     Outside CI 0.195 V at tt (e274198), 0.50 V at
+                                                                     Outside CI 0.197 V at tt (0d3242b), 0.50 V at
                                                                      ss_cold (dab58f2)
 integrator_swing_n           0.9    pending  pending  pending  V     loop, schematic. Pending for the same reason.
-                                                                     Outside CI 0.187 V at tt (e274198), 0.49 V at
+                                                                     Outside CI 0.187 V at tt (0d3242b), 0.49 V at
                                                                      ss_cold (dab58f2)
 ====================  =====  =====  =======  =======  =======  ====  ==================================================
 
@@ -583,11 +583,10 @@ finishes in CI, that is the drive regulation over 30 samples. The 8 samples
 of phase_error_mismatch have not been run, and no mismatch figure of the gm,
 the OTA or the comparator is recorded for a named run.
 
-The loop deck does not finish in CI. At about 250 s of CPU per drive period
-at tt on a loaded machine a run takes over two hours, against a budget of
-45 s a period, so phase_error, phase_track, phase_error_mismatch, the two
-swing rows and model_agreement stay pending. Five sets of runs were made
-outside CI.
+The loop deck does not finish in CI. At about 115 s of CPU per drive period
+at tt a run takes about 65 minutes, against a budget of 45 s a period, so
+phase_error, phase_track, phase_error_mismatch, the two swing rows and
+model_agreement stay pending. Six sets of runs were made outside CI.
 
 * At commit a93fcb6 make loop ran tt at 45, 44 and 46 degrees. The bench
   wire's rise limit read 0, so the wires carried no thermal signal, and the
@@ -612,7 +611,12 @@ outside CI.
   and 24, 44.125 and 46.000 degrees, with a swing of 0.195 and 0.198 V. The
   agreement bench's 45-degree run at tt (commit b6370ee) read n47 = 16, 45.000
   degrees, and its model 15, 44.875 degrees. These runs simulated the
-  chopper's schematic; ss_cold and ff_hot were not run again.
+  chopper's schematic.
+* At commit 0d3242b, with the chopper's extraction and the transconductor's
+  input devices on their own sources, the tt runs at 45, 44 and 46 degrees
+  reached their end and read n47 = 16, 9 and 24, 45.000, 44.125 and 46.000
+  degrees, with a swing of 0.197, 0.195 and 0.198 V. ss_cold and ff_hot
+  were not run again.
 
 The estimates of the runs of commit 8451aef are listed below.
 

@@ -477,6 +477,56 @@ under each reference (model.replay.estimate) give 44.16, 46.04 and 45.01
 degrees. The agreement bench's model read n47 = 15 at the same corner,
 44.875 degrees, so agreement_deg = 0.125 against 0.15.
 
+3.6 Commit 0d3242b, the transconductor with its bulk on its sources
+------------------------------------------------------------------
+
+``make loop`` ran the tt runs at 45, 44 and 46 degrees at commit 0d3242b
+(signoff sim of the configuration copy with a 10-hour limit, one ngspice
+thread each). The configuration takes the chopper from its extraction and
+every other block as a schematic. The three runs started together beside
+make crossed and up to eight other simulations on the eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - n47
+     - Tracked phase
+     - phase_error
+     - Swing per side
+     - CPU
+     - Time points
+     - Iterations
+   * - tt, 45 deg
+     - 16
+     - 45.000 deg
+     - 0.000 deg
+     - 0.197, 0.185 V
+     - 3,919 s
+     - 366,259
+     - 1,283,644
+   * - tt, 44 deg
+     - 9
+     - 44.125 deg
+     - 0.125 deg
+     - 0.195, 0.187 V
+     - 3,880 s
+     - 366,207
+     - 1,283,297
+   * - tt, 46 deg
+     - 24
+     - 46.000 deg
+     - 0.000 deg
+     - 0.198, 0.183 V
+     - 3,908 s
+     - 366,156
+     - 1,282,834
+
+All three ran to their end. Over 34 drive periods that is about 10,800
+time points and 37,700 Newton iterations a period, 15.1 million
+instance-iterations a period on the deck's 401 PSP instances, and 115 s of
+transient analysis time a period. ss_cold and ff_hot were not run.
+
 4 Settings against a tight run
 ==============================
 

@@ -44,8 +44,8 @@ Rows marked pending are listed in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
-| phase_error | <= 0.25 deg | pending (0.000 deg outside CI) | pending (0.75 deg outside CI) | pending | loop; outside CI at commits b6370ee (tt) and dab58f2 (ss_cold), schematic chopper (doc/run_record.rst, sections 3.5 and 3.3) |
-| phase_track (44, 46 deg) | <= 0.25 deg | pending (0.125, 0.000 deg outside CI) | | | loop; outside CI at commit e274198, schematic chopper |
+| phase_error | <= 0.25 deg | pending (0.000 deg outside CI) | pending (0.75 deg outside CI) | pending | loop; outside CI at commits 0d3242b (tt, extracted chopper) and dab58f2 (ss_cold, schematic chopper) (doc/run_record.rst, sections 3.6 and 3.3) |
+| phase_track (44, 46 deg) | <= 0.25 deg | pending (0.125, 0.000 deg outside CI) | | | loop; outside CI at commit 0d3242b, extracted chopper |
 | phase_error_mismatch (8 samples, 3.0 V) | <= 0.25 deg | pending | | | loop, schematic |
 | wakeup | <= 500 us | 317.5 us | 317.5 us | 317.5 us | wakeup, extracted chopper |
 | pd_current | <= 2 uA | | | 0.0185 uA | pd, extracted chopper |
@@ -71,23 +71,23 @@ Rows marked pending are listed in signoff/pending with their reasons.
 | cosim_latency (project) | 0 | 0 | | | latency, controller and bridges only |
 | booster_phase_margin_int (project) | >= 45 deg | 81.6 deg | 82.5 deg | 80.7 deg | stability, extracted chopper |
 | booster_phase_margin_blank (project) | >= 45 deg | 81.5 deg | 82.6 deg | 80.2 deg | stability, extracted chopper |
-| integrator_swing_p, _n (project) | <= 0.9 V | pending (0.195, 0.187 V outside CI) | pending (0.50, 0.49 V outside CI) | pending (0.73 V over 12 decisions) | loop; outside CI at commits e274198 (tt) and dab58f2 |
+| integrator_swing_p, _n (project) | <= 0.9 V | pending (0.198, 0.187 V outside CI) | pending (0.50, 0.49 V outside CI) | pending (0.73 V over 12 decisions) | loop; outside CI at commits 0d3242b (tt) and dab58f2 |
 | chopper_ron (chopper, drawn) | <= 10 kohm | 3.79 | 5.04 | 3.05 | chopper_ron, extracted (signoff/chopper.toml, DRC and LVS clean) |
 | gm_rout (gm, drawn) | >= 100 Mohm | 1826 | 1481 | 1740 | gm_dc, extracted (signoff/gm.toml, DRC and LVS clean) |
 | integrator_cint (integrator, drawn) | >= 165 pF | 250.8 | 275.6 | 226.0 | integrator_cint, extracted (signoff/integrator.toml, LVS clean, DRC open on MIM.gR) |
 
 The wake-up and supply decks run the whole macro to their end at every
-corner they are judged at. The loop deck costs about 10,900 time points a
-drive period at a 100 ns maximum step, about 250 s of CPU a period on a
-loaded machine and over two hours a run, so its rows stay pending in CI,
-where it stops at 5 minutes. Outside CI, at commit e274198
-(doc/run_record.rst, section 3.5), the tt runs at 44, 45 and 46 degrees all
+corner they are judged at. The loop deck costs about 10,800 time points and
+37,700 Newton iterations a drive period at a 100 ns maximum step, 15.1
+million instance-iterations on its 401 PSP instances and about 115 s of
+CPU a period, about 65 minutes a run, so its rows stay pending in CI,
+where it stops at 5 minutes. Outside CI, at commit 0d3242b
+(doc/run_record.rst, section 3.6), the tt runs at 44, 45 and 46 degrees all
 reached their end and read 44.125, 45.000 and 46.000 degrees, so
-phase_track read 0.125 and 0.000 degrees against 0.25. Those runs simulated
-the chopper's schematic, before the drawn chopper entered the
-configuration, and ss_cold and ff_hot have not been run since commit
-dab58f2 (45.75 degrees at ss_cold then). doc/loop_tt.png shows the
-integrator outputs and the decisions of the 45-degree run at tt.
+phase_track read 0.125 and 0.000 degrees against 0.25. ss_cold and ff_hot
+have not been run since commit dab58f2 (45.75 degrees at ss_cold then).
+doc/loop_tt.png shows the integrator outputs and the decisions of the
+45-degree run at tt of commit 0d3242b.
 
 The agreement bench runs the model's block decks and the 45-degree loop
 deck at one corner. At commit b6370ee it read n47 = 16 on transistors and 15
