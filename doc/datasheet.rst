@@ -223,10 +223,10 @@ The figures of tables 4.1, 4.3 and 4.4 come from ``signoff run
 signoff/heiss_phase.toml`` at commit 0d3242b, the configuration that CI
 runs, with C_int of 250 pF a side, the chopper's stack nodes loaded and the
 sink codes of the trim search. ota_offset_pump comes from ``signoff sim``
-of its deck at commit 1c30e66, which loads pd with the macro's wiring. The loop runs of section 7 were made at
-commit 0d3242b (tt, the chopper's extraction) and at dab58f2 (ss_cold and
-ff_hot, the chopper's schematic and the bench reference still on a fixed
-supply).
+of its deck at commit 1c30e66, which loads pd with the macro's wiring. The
+loop runs of section 7 were made at commit 0d3242b (tt, the chopper's
+extraction) and at dab58f2 (ss_cold and ff_hot, the chopper's schematic and
+the bench reference still on a fixed supply).
 
 4.1 Supply and wake-up
 ----------------------

@@ -576,20 +576,24 @@ more time points than the 1 us step.
 5 CI time
 =========
 
-.ci/run at commit e22d83e, in a fresh clone with a read-only copy of shared/
-beside it and an empty HOME, took 40.7 minutes on this machine (223 minutes
-of user CPU) with nothing else running. It draws the chopper, the gm and
-the integrator, and runs signoff on each configuration: chopper and gm
-SIGNOFF PASS (the chopper's planted layout slip caught), integrator SIGNOFF
-OPEN on MIM.gR, and heiss_phase SIGNOFF OPEN with 21 of 29 rows met and
-three planted faults caught, its spec check taking 2,128 s. The 13 loop runs
-and the three agreement runs stop at their 5-minute limit. The wake-up runs
-at tt, ss_cold and ff_hot and the supply run at tt reached their end in
-42,201 to 44,223 time points and 145,196 to 154,617 iterations, with 762 to
-828 s of transient analysis time each. The offset pump runs set the length.
+.ci/run at commit bc05d99, in a fresh clone with a read-only copy of shared/
+beside it, an empty HOME and no other environment than PATH, took 25.4
+minutes on this machine (135 minutes of user CPU), beside one agreement run
+outside CI. It draws the chopper, the gm and the integrator, and runs
+signoff on each configuration: chopper and gm SIGNOFF PASS (the chopper's
+planted layout slip caught), integrator SIGNOFF OPEN on MIM.gR, and
+heiss_phase SIGNOFF OPEN with 22 of 30 rows met and three planted faults
+caught, its spec check taking 1,356 s. Every figure equals that of the
+runs of commits 0d3242b and 1c30e66 quoted in the README and the datasheet.
+The 13 loop runs and the three agreement runs stop at their 5-minute limit.
+The wake-up runs at tt, ss_cold and ff_hot and the supply run at tt reached
+their end in 42,395 to 44,272 time points and 145,872 to 154,743
+iterations, with 449 to 491 s of transient analysis time each. A whole loop
+run costs 15.1 million instance-iterations a drive period at tt (section
+3.6) against the budget of 4.5 million.
 
-The earlier run at commit 65bb8dc took 39.8 minutes beside two loop runs,
-with 1,041 to 1,105 s for each wake-up and supply run.
+The earlier run at commit e22d83e took 40.7 minutes with nothing else
+running, and the one at commit 65bb8dc 39.8 minutes beside two loop runs.
 
 6 Trim search
 =============
@@ -888,11 +892,12 @@ misses at all four corners. It moves with the size and sign of the Gm
 step. A scratch script outside the project, which called the model's
 curve_error_deg on the ss_cold block figures of commit 5df6245 with only
 gm_on changed, read 0.256 degrees for a Gm step of +50 to +100 ppm and
-0.298 to 0.307 degrees for 0 to -100 ppm. These are model figures, not the loop row, which is judged on
-transistors. model_curve is listed as crossed_model_curve. The model bench
-run at ss devices with wcs passives, 85 C and 3.0 V (``signoff sim`` of a
-copy of the configuration with that corner added, commit 0d3242b) reads
-0.349 degrees there, a corner outside the target, listed with it.
+0.298 to 0.307 degrees for 0 to -100 ppm. These are model figures, not the
+loop row, which is judged on transistors. model_curve is listed as
+crossed_model_curve. The model bench run at ss devices with wcs passives,
+85 C and 3.0 V (``signoff sim`` of a copy of the configuration with that
+corner added, commit 0d3242b) reads 0.349 degrees there, a corner outside
+the target, listed with it.
 
 The offset pump had read 10.66 mdeg/mV at ss_cold_bcs while the boosters'
 loads XMG3 and XMG4 took their gate from pb, which carries the top-source
@@ -994,9 +999,9 @@ entry is the larger of 3.0 and 3.6 V.
      - 10.41
      - 10.30
 
-With the passives crossed, the extracted gm read 11.26 nV/rtHz at ff, 85 C
-and 3.6 V with wcs passives and 10.37 at ss, 85 C and 3.0 V with bcs
-passives, the largest figures of that run. The same copy printed a Gm
+With the passives crossed, the extracted gm read at most 11.26 nV/rtHz, at
+ff, 85 C and 3.6 V with wcs passives, and 10.37 with ss devices at 85 C
+and 3.0 V with bcs passives. The same copy printed a Gm
 change of 168, 95 and 260 ppm at tt, ss_cold and ff_hot (439 at ff, 85 C,
 wcs) and an output resistance of at least 1472 Mohm.
 
