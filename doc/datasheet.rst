@@ -505,7 +505,7 @@ model_curve                 0.25   0.244       0.250       0.256       deg   mod
                                                                              Missed at ff_hot
 model_agreement             0.15   pending     pending     pending     deg   agreement. Pending because its loop run
                                                                              stops at the 5-minute CI limit. Outside
-                                                                             CI 0.125 deg at tt (b6370ee)
+                                                                             CI 0.125 deg at tt (0d3242b)
 ===================  =====  =====  ==========  ==========  ==========  ====  ============================================
 
 The same runs printed the figures below. The definitions are those of the
@@ -615,8 +615,9 @@ model_agreement stay pending. Six sets of runs were made outside CI.
 * At commit 0d3242b, with the chopper's extraction and the transconductor's
   input devices on their own sources, the tt runs at 45, 44 and 46 degrees
   reached their end and read n47 = 16, 9 and 24, 45.000, 44.125 and 46.000
-  degrees, with a swing of 0.197, 0.195 and 0.198 V. ss_cold and ff_hot
-  were not run again.
+  degrees, with a swing of 0.197, 0.195 and 0.198 V. The agreement bench
+  at the same commit read n47 = 16 on transistors and 15 in its model at
+  tt. ss_cold and ff_hot were not run again.
 
 The estimates of the runs of commit 8451aef are listed below.
 

@@ -83,7 +83,7 @@ schematic runs.
    are 312 um wide so that they stay saturated at ff and 85 C with the
    drive off. The row reads at most 11.02 nV/rtHz, gm_delta 173, 118 and
    254 ppm at tt, ss_cold and ff_hot, and the curve error 0.244, 0.250 and
-   0.256 degrees (signoff sim at commit 0d3242b, schematic gm).
+   0.256 degrees (signoff run at commit 0d3242b, schematic gm).
 
 2 Integrator and OTA
 ====================

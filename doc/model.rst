@@ -109,8 +109,8 @@ conversion of 32 periods from reset on the reference ticks of the
 co-simulation wrapper (541 and 559) with the comparator threshold at zero,
 and prints both tracked phases and agreement_deg, their difference. An
 unfinished conversion, an overrange flag or a count that is not a whole
-number from 0 to 32 stops it with an error. The loop deck needs over two
-hours, so in CI the bench stops at its limit. At tt (commit b6370ee) it read
+number from 0 to 32 stops it with an error. The loop deck needs about an
+hour, so in CI the bench stops at its limit. At tt (commit 0d3242b) it read
 n47 = 16 on transistors and 15 in the model, 0.125 degrees apart.
 
 3 Figures

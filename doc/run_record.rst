@@ -527,6 +527,12 @@ time points and 37,700 Newton iterations a period, 15.1 million
 instance-iterations a period on the deck's 401 PSP instances, and 115 s of
 transient analysis time a period. ss_cold and ff_hot were not run.
 
+The agreement bench ran at tt at the same commit from a configuration copy
+with a 10-hour limit, beside the CI run of section 5. Its 45-degree loop
+deck is the loop bench's, and it reached the same n47 = 16 in the same
+366,259 time points and 1,283,644 iterations (3,488 s). Its model read
+n47 = 15, 44.875 degrees, so agreement_deg = 0.125 against 0.15.
+
 4 Settings against a tight run
 ==============================
 

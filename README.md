@@ -60,7 +60,7 @@ Rows marked pending are listed in signoff/pending with their reasons.
 | resolution | <= 3 mdeg | 0.413 mdeg | 0.464 mdeg | 0.375 mdeg | model, on block figures with the extracted chopper, .noise estimate |
 | resolution_stretch | <= 1.5 mdeg | 0.413 mdeg | 0.464 mdeg | 0.375 mdeg | model (stretch) |
 | model_curve | <= 0.25 deg | 0.244 deg | 0.250 deg | 0.256 deg | model, OSR 16384; missed at ff_hot |
-| model_agreement | <= 0.15 deg | pending (0.125 deg outside CI) | | | agreement; outside CI at commit b6370ee |
+| model_agreement | <= 0.15 deg | pending (0.125 deg outside CI) | | | agreement; outside CI at commit 0d3242b |
 | logic_bench | 0 failures | 0 | | | logic, Icarus |
 | logic_reset | 0 unknown outputs | 0 | | | logic, Icarus |
 | flow_violations, setup_slack, hold_slack | 0, >= 0 ns, >= 0 ns | 0, 56.122 ns (slow), 0.108 ns (fast) | | | flow, OpenROAD |
@@ -90,7 +90,7 @@ doc/loop_tt.png shows the integrator outputs and the decisions of the
 45-degree run at tt of commit 0d3242b.
 
 The agreement bench runs the model's block decks and the 45-degree loop
-deck at one corner. At commit b6370ee it read n47 = 16 on transistors and 15
+deck at one corner. At commit 0d3242b it read n47 = 16 on transistors and 15
 in the model at tt, an agreement of 0.125 degrees against 0.15. The loop
 model (doc/model.rst) also replays the older runs within 0.13 to 0.23
 degrees. It places the reference edges at ticks 541 and 558, where the loop
