@@ -165,8 +165,14 @@ Condition                  Value
 Analog supply vdda         3.0 to 3.6 V, through 0.2 ohm
 Core supply vcore          1.08 to 1.32 V, through 0.5 ohm
 Temperature                -20 to 85 C
-Reference current          10 uA into iref from a pMOS mirror on vdda, whose
-                           current counts in the power-down current
+Reference current          10 uA into iref from a pMOS mirror with both
+                           devices on vdda, whose current counts in the
+                           power-down current. The reference must follow
+                           vdda: one that steps with the 1 mV sag of vdda
+                           that comes with the drive, such as one made on
+                           another supply, steps every bias with the drive,
+                           and the tracked phase then misses its row at
+                           ss_cold and ff_hot (design failures, section 6.3)
 Master clock               13.3344 MHz (1440 f_drive), one tick is 74.994 ns
                            or 0.25 degrees of the drive period
 Drive                      9.26 kHz, 2.5 mA pulses in each wire during the
@@ -485,7 +491,14 @@ The loop model (doc/model.rst) follows the readout one drive period at a
 time with the controller's timing and pairing. It takes Gm, the gm noise,
 the gm output resistance, the comparator offset, rsil and C_int from block
 decks that the model bench simulates at the same corner. Its noise is an
-estimate from .noise, taken as white while the chopper is closed.
+estimate from .noise, taken as white while the chopper is closed. It counts
+the transconductor's noise and the thermal noise of the wires and rsil, and
+leaves out the current noise of the drive and sense sinks, which the loop
+demodulates too and which is larger than the transconductor's. The
+resolution figures of table 6.1 are therefore the transconductor's share
+alone: once the sinks' noise is counted the stretch row is missed, and the
+3 mdeg row has not been judged on the whole noise (signoff/pending,
+resolution_sink_noise).
 
 Table 6.1 gives the model's rows: the phase resolution at OSR 16384, its
 stretch row, the worst error of the tracked phase from the first-order curve
@@ -499,8 +512,13 @@ figures of the second table below.
 Row                  Min    Max    tt          ss_cold     ff_hot      Unit  Bench and run
 ===================  =====  =====  ==========  ==========  ==========  ====  ============================================
 resolution                  3      0.413       0.464       0.375       mdeg  model, schematic block figures, .noise
-                                                                             estimate, run of commit 0d3242b
-resolution_stretch          1.5    0.413       0.464       0.375       mdeg  model, stretch row, gates nothing
+                                                                             estimate, run of commit 0d3242b. Counts
+                                                                             the transconductor's noise only, not the
+                                                                             sinks' current noise, which is larger
+resolution_stretch          1.5    missed      missed      missed      mdeg  model, stretch row, gates nothing.
+                                                                             Missed once the sinks' current noise is
+                                                                             counted; without it the figures are
+                                                                             those of the row above
 model_curve                 0.25   0.244       0.250       0.256       deg   model, OSR 16384, run of commit 0d3242b.
                                                                              Missed at ff_hot
 model_agreement             0.15   pending     pending     pending     deg   agreement. Pending because its loop run

@@ -10,11 +10,12 @@ only the requirements, the plan, the locked limits and the tool notes. A
 second reading of the plan and the specification added DR-15 to DR-18, a
 reading of the first circuit's netlists and benches added DR-19 to DR-22,
 its failure notes added DR-23, the drawn integrator added DR-24, the
-crossed corners added DR-25 and DR-26, and the noise row at the ends of the
-supply and temperature ranges added DR-38. The table below keeps each
-finding with its failing case, its severity, the fix and the test or run
-that covers it. "Pending" names the part of the project that will carry the test
-and stands in signoff/pending until then.
+crossed corners added DR-25 and DR-26, the noise row at the ends of the
+supply and temperature ranges added DR-38, and the loop's noise sources
+added DR-39. The table below keeps each finding with its failing case, its
+severity, the fix and the test or run that covers it. "Pending" names the
+part of the project that will carry the test and stands in signoff/pending
+until then.
 
 .. list-table::
    :header-rows: 1
@@ -271,6 +272,13 @@ and stands in signoff/pending until then.
      - Pair bulk on its own sources, booster loads on vref, wider top
        sources.
      - gm_noise_range row.
+   * - DR-39
+     - The model's resolution counts the gm's noise only; the sinks' current
+       noise, demodulated too, is larger, and with it resolution_stretch is
+       missed.
+     - Moderate
+     - Open: a sink-noise term in the model.
+     - Pending as resolution_sink_noise.
 
 2 Cases checked and not adopted
 ===============================

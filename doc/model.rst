@@ -126,7 +126,8 @@ tracked-phase figure uses the rounded delays unless it says otherwise.
    * - Figure
      - Definition
    * - resolution_mdeg
-     - Noise of the tracked phase at OSR 16384, rms, at 45 degrees
+     - Noise of the tracked phase at OSR 16384, rms, at 45 degrees, from the
+       noise of section 1, without the sinks' current noise (section 5)
    * - curve_error_deg
      - Worst error of the tracked phase at OSR 16384 from atan(f_drive /
        f_pole), 0.5 to 2 times the pole in 201 steps, each point on the

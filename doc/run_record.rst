@@ -478,7 +478,7 @@ degrees. The agreement bench's model read n47 = 15 at the same corner,
 44.875 degrees, so agreement_deg = 0.125 against 0.15.
 
 3.6 Commit 0d3242b, the transconductor with its bulk on its sources
-------------------------------------------------------------------
+-------------------------------------------------------------------
 
 ``make loop`` ran the tt runs at 45, 44 and 46 degrees at commit 0d3242b
 (signoff sim of the configuration copy with a 10-hour limit, one ngspice
@@ -826,7 +826,7 @@ corners on the same cells.
      - 0.385
      - 0.445
      - 0.401
-     - met, stretch met
+     - met; stretch met only without the sinks' noise, which the model leaves out
    * - model
      - model_curve (deg)
      - at most 0.25

@@ -119,7 +119,10 @@ def sweep(low, high, step):
 # ----------------------------------------------------------------------------
 
 def resolution_mdeg(readout, references, periods=OSR):
-    """Noise of the tracked phase, rms, referred through the phase slope."""
+    """Noise of the tracked phase, rms, referred through the phase slope.
+
+    Counts the gm's and the wires' noise only; the sinks' current noise is
+    not modelled."""
     unit = detector(readout, NOMINAL, references.pair(PAIR))
     return unit.noise_charge() / (math.sqrt(periods) * unit.slope(PAIR)) * 1e3
 

@@ -30,6 +30,12 @@ paper 19.8).
  level_up: pd, drive, sense, chop, blank, strobe and int_rst to vdda
 ```
 
+The reference current into iref must follow vdda: the testbenches draw it
+from a pMOS mirror with both devices on vdda. A reference that steps with
+the 1 mV sag of vdda while the drive is off, such as one made on another
+supply, steps every bias with the drive and makes the tracked phase miss
+its row at ss_cold and ff_hot (datasheet, section 3).
+
 ## 2 Results
 
 The table lists every row of the specification and the project's own rows
@@ -57,8 +63,8 @@ Rows marked pending are listed in signoff/pending with their reasons.
 | cmfb_phase_margin | >= 45 deg | 72.5 deg | 65.3 deg | 79.9 deg | stability, extracted chopper |
 | cm_settling | <= 50 us | 36.8 us | 38.8 us | 35.7 us | stability, extracted chopper |
 | bias_startup | <= 100 us | 9.91 us | 9.86 us | 9.85 us | startup, schematic (the supply ramp itself is 10 us) |
-| resolution | <= 3 mdeg | 0.413 mdeg | 0.464 mdeg | 0.375 mdeg | model, on block figures with the extracted chopper, .noise estimate |
-| resolution_stretch | <= 1.5 mdeg | 0.413 mdeg | 0.464 mdeg | 0.375 mdeg | model (stretch) |
+| resolution | <= 3 mdeg | 0.413 mdeg | 0.464 mdeg | 0.375 mdeg | model, on block figures with the extracted chopper, .noise estimate; counts the transconductor's noise only and leaves out the sinks' current noise, which is larger (pending as resolution_sink_noise) |
+| resolution_stretch | <= 1.5 mdeg | missed | missed | missed | model (stretch, gates nothing); missed once the sinks' current noise is counted; without it the model gives the figures of the row above |
 | model_curve | <= 0.25 deg | 0.244 deg | 0.250 deg | 0.256 deg | model, OSR 16384; missed at ff_hot |
 | model_agreement | <= 0.15 deg | pending (0.125 deg outside CI) | | | agreement; outside CI at commit 0d3242b |
 | logic_bench | 0 failures | 0 | | | logic, Icarus |
