@@ -582,24 +582,25 @@ more time points than the 1 us step.
 5 CI time
 =========
 
-.ci/run at commit bc05d99, in a fresh clone with a read-only copy of shared/
-beside it, an empty HOME and no other environment than PATH, took 25.4
-minutes on this machine (135 minutes of user CPU), beside one agreement run
-outside CI. It draws the chopper, the gm and the integrator, and runs
-signoff on each configuration: chopper and gm SIGNOFF PASS (the chopper's
-planted layout slip caught), integrator SIGNOFF OPEN on MIM.gR, and
-heiss_phase SIGNOFF OPEN with 22 of 30 rows met and three planted faults
-caught, its spec check taking 1,356 s. Every figure equals that of the
-runs of commits 0d3242b and 1c30e66 quoted in the README and the datasheet.
-The 13 loop runs and the three agreement runs stop at their 5-minute limit.
-The wake-up runs at tt, ss_cold and ff_hot and the supply run at tt reached
+.ci/run at commit 5874de4, in a fresh clone with a read-only copy of shared/
+beside it, an empty HOME and no other environment than PATH, took 23.8
+minutes on this machine (136 minutes of user CPU) with nothing else
+running. It draws the chopper, the gm and the integrator, and runs signoff
+on each configuration: chopper and gm SIGNOFF PASS (the chopper's planted
+layout slip caught), integrator SIGNOFF OPEN on MIM.gR, and heiss_phase
+SIGNOFF OPEN with 22 of 30 rows met and three planted faults caught, its
+spec check taking 1,282 s. Every figure equals that of the runs of commits
+0d3242b and 1c30e66 quoted in the README and the datasheet. The 13 loop
+runs and the three agreement runs stop at their 5-minute limit. The
+wake-up runs at tt, ss_cold and ff_hot and the supply run at tt reached
 their end in 42,395 to 44,272 time points and 145,872 to 154,743
-iterations, with 449 to 491 s of transient analysis time each. A whole loop
-run costs 15.1 million instance-iterations a drive period at tt (section
-3.6) against the budget of 4.5 million.
+iterations, with 340 to 392 s of transient analysis time each. A whole
+loop run costs 15.1 million instance-iterations a drive period at tt
+(section 3.6) against the budget of 4.5 million.
 
-The earlier run at commit e22d83e took 40.7 minutes with nothing else
-running, and the one at commit 65bb8dc 39.8 minutes beside two loop runs.
+The earlier run at commit bc05d99 took 25.4 minutes beside one agreement
+run outside CI, the one at e22d83e 40.7 minutes with nothing else running,
+and the one at 65bb8dc 39.8 minutes beside two loop runs.
 
 6 Trim search
 =============
