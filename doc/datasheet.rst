@@ -662,6 +662,15 @@ its project row at the three locked corners (table 4.3). The skew left
 between the sinks' steering and the chopper's blanking, below a nanosecond
 since blank rises on the sense edge, is seen only through the loop rows.
 
+The review of the built macro and of the plan's change for the residual
+baseline left eleven findings open (design review, DR-27 to DR-37). The
+residual baseline follows the rsil sheet and sets C_int at 250 pF, the
+comparator kicks the integrator outputs' common mode at each strobe, the
+Gm step is measured at DC rather than as the loop sees it, the sinks'
+current noise is left out of the resolution figure, and a loop run costs
+15.1 million instance-iterations a drive period against a budget of 4.5
+million. Each stands in signoff/pending under its own key.
+
 8 Layout
 ========
 

@@ -12,10 +12,12 @@ reading of the first circuit's netlists and benches added DR-19 to DR-22,
 its failure notes added DR-23, the drawn integrator added DR-24, the
 crossed corners added DR-25 and DR-26, the noise row at the ends of the
 supply and temperature ranges added DR-38, and the loop's noise sources
-added DR-39. The table below keeps each finding with its failing case, its
-severity, the fix and the test or run that covers it. "Pending" names the
-part of the project that will carry the test and stands in signoff/pending
-until then.
+added DR-39. A review of the built macro at commit 5df6245 added DR-27 to
+DR-32, and a review of the plan's change for DR-27 added DR-33 to DR-37.
+DR-39 and DR-32 are the same fault, found twice. The table below keeps each
+finding with its failing case, its severity, the fix and the test or run
+that covers it. "Pending" names the part of the project that will carry the
+test and stands in signoff/pending until then, under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -244,7 +246,8 @@ until then.
      - Open. The swing rows fix the charge per volt, so C_int can only
        shrink with the charge that reaches it: a current divider at the gm
        output or a lower Gm, each weighed against gm_noise and the swing
-       rows, or a denser capacitor for part of C_int.
+       rows, or a denser capacitor for part of C_int. DR-27 puts the
+       cause in the residual baseline and replaces these options.
      - drc of signoff/integrator.toml (MIM.gR), pending with this reason.
    * - DR-25
      - At ff, 85 C and 3.6 V with rsil and cmim at wcs the gm's resistors
@@ -265,6 +268,138 @@ until then.
        pair's Vds (0.19 V here), to vref (DR-38): 4.10 mdeg/mV.
      - make crossed, outside CI, with the offset pump deck of commit
        1c30e66.
+   * - DR-27
+     - Rp (rsil) follows the sheet's spread and its 3100 ppm/K, while the
+       wire rises 4000 ppm/K. With the tt codes held the residual baseline
+       at the gm input is -12.0 mV at ff_hot and +9.2 mV at ss_cold,
+       against 0.03 mV at tt, and its triangle on C_int is why C_int grew
+       to 250 pF (DR-22, DR-24).
+     - Serious
+     - Open. Ib * Rp must not depend on the rsil sheet and must follow the
+       wire's coefficient, for example with B and C biased from a voltage
+       across an rsil resistor, so that the tt codes hold at every corner
+       and C_int shrinks to what the signal needs.
+     - Pending as baseline_corners. No row holds the residual baseline at
+       every corner yet (the trim bench prints it at tt only); the swing
+       rows and MIM.gR of the drawn integrator stay pending with it.
+   * - DR-28
+     - One count in 32 periods is 0.125 degrees, so model_agreement passes
+       counts one apart and fails counts two apart whatever the real gap.
+       With the loop model on both sides and one side shifted, a
+       0.20 degree gap passed at 54 % of the phases from 44 to 46 degrees.
+     - Serious
+     - Open. Compare a figure finer than one count from the same runs, such
+       as the count corrected by the integrator's end state, with a test of
+       the estimator on a case with a known answer.
+     - Pending as agreement_estimator. model_agreement, itself not measured
+       in CI, still compares counts.
+   * - DR-29
+     - The comparator's input pair (60 um x 2.5 um) takes channel charge
+       from int_p and int_n at the strobe and returns it at precharge. The
+       output common mode steps from 1.655 to 1.513 V and then to 1.838 V at
+       tt, about 0.55 pC on 4 pF, so the swing rows at tt (about 0.2 V)
+       read this kick rather than the integration (0.026 V a side).
+     - Serious
+     - Open. Less kickback at its source, for example a smaller pair behind
+       a preamplifier or an isolating stage. A smaller C_int (DR-27) makes
+       the kick larger.
+     - Pending as comparator_kick. The comparator bench prints the
+       differential kickback at its own pins (comp_kickback_mv), not the
+       common-mode step at the integrator outputs.
+   * - DR-30
+     - During int_rst the gm's baseline current (about 3.2 uA at ff_hot)
+       flows through the reset switches. At release int_p - int_n is
+       -3.2 mV at ff_hot, 0.19 of one count's step, and 0.4 mV at tt, while
+       the loop model starts from zero.
+     - Moderate
+     - Open. Hold the chopper open and the gm outputs joined during reset,
+       or give the model the release state.
+     - Pending as release_state; model_agreement.
+   * - DR-31
+     - At ff_hot the folding cascodes XMC1 and XMC2 keep 0.21 to 0.27 V
+       with the drive on, and gm_dc is a DC bench that sees the boosters'
+       gain at DC rather than at 139 kHz. A transient probe read the gain
+       per slot -870 +- 550 ppm apart between drive on and off, about
+       0.19 degrees if real, where gm_dc reads 258 ppm.
+     - Serious
+     - Open. A transient gm bench with the sense-chopped input, blanking
+       and both drive common modes, comparing the charge per slot, and
+       headroom for the folding cascodes and the top source (DR-25).
+     - Pending as gm_step_transient. gm_delta still comes from gm_dc and
+       is missed (pending).
+   * - DR-32
+     - The sense sinks' current noise at 9.26 kHz is about 41 nV/rtHz
+       across one sink's load at tt, flicker-dominated, against the gm's
+       10.1 to 11.7 nV/rtHz. Each sink mirrors its own reference, so A, B
+       and C add about 40 nV/rtHz, and the resolution estimate becomes
+       about 1.8 mdeg at tt and 2.2 mdeg at ss_cold against 3 (stretch
+       1.5).
+     - Serious
+     - Open. Design the sense and drive current chains for noise at the
+       drive frequency, and let the model take every source that reaches
+       the integrator, each from a .noise at the corner.
+     - Pending as front_noise_row (a row of the front end's current noise
+       at the gm input at 9.26 kHz, at every corner) and as
+       resolution_sink_noise (DR-39).
+   * - DR-33
+     - An SC CMFB shared once a drive period, one of the plan's levers for
+       the loop's cost, would need about 1.1 ms to settle a 0.2 V kick,
+       against 50 us for cm_settling, and could not settle the outputs
+       within wake-up. The wake-up bench judges settling against its own
+       level at 420 us, so it would not see a slow drift.
+     - Serious
+     - The once-a-period share was not adopted. The integrator shares at
+       every blank, and the wake-up bench is to judge settling against the
+       settled value.
+     - cm_settling (benches/stability.spice); wakeup. Pending as
+       wakeup_settled_value while the wake-up bench compares with its last
+       sample.
+   * - DR-34
+     - A separate reference for B and C, one fix for DR-27, puts its own
+       noise on the integrator at full scale. A Delta-Vbe cell at 10 uA a
+       branch gives about 12 nV/rtHz at the gm input, and a forcing pair of
+       20 um2 about 95 nV/rtHz at 9.26 kHz (estimates).
+     - Serious
+     - Open with DR-27. Every reference's noise at the gm input at
+       9.26 kHz is budgeted within the front-end noise row of DR-32, by
+       current and device area, and taken by the model; or one reference
+       is kept and the rsil dependence removed another way.
+     - Pending as reference_noise, with baseline_corners and
+       front_noise_row.
+   * - DR-35
+     - The plan's C_int of 60 pF: at ff_hot with cmim at bcs, 3 mV of
+       baseline and the signal put 0.91 V on each side with the state at the
+       strobe. With about 1.2 mV sigma from the sinks and mirrors and 2.3 mV
+       from a 20 um2 forcing pair, one sample in eight would likely reach
+       3.8 mV.
+     - Serious
+     - Open with DR-27. C_int at most 80 pF a side, and the baseline's own
+       offset within 0.5 mV sigma. The stability bench's integrating load,
+       fixed at 250 pF, follows C_int, and the gm CMFB's margin is shown
+       with it (about 47 degrees estimated at ss_cold with 60 pF).
+     - Pending as cint_80pf (C_int is 250 pF today); the swing rows and
+       phase_error_mismatch, pending with the loop.
+   * - DR-36
+     - The harness's vdda sags 1.0 mV in the drive-off half, and the A
+       chain moves 13.3 ppm/mV. On one reference only the residual baseline
+       is modulated; with B and C on another, 13 ppm of Ia * Rw remains,
+       about 0.02 degrees, which no budget line covers.
+     - Moderate
+     - Open with DR-27. Each reference path at most 1 ppm/mV at 9.26 kHz,
+       and a budget line for it.
+     - Pending as reference_supply.
+   * - DR-37
+     - The measured cost levers reached 5.8 million instance-iterations a
+       drive period only with the once-a-period CMFB that DR-33 removes,
+       about 7.7 million without it, against the 4.5 million at which the
+       loop runs fit CI on 8 cores.
+     - Serious
+     - Open. Keep 4.5 million as the budget and find the rest in shorter
+       switching chains and fewer instances. The loop rows stay out of CI
+       until a run fits, and 2 cores stay a recorded risk.
+     - Pending as loop_cost. A loop run costs 15.1 million at tt (run
+       record, section 3.6), and the loop rows are pending as not measured
+       in CI.
    * - DR-38
      - ss or tt devices at 85 C: gm noise 12.53 and 12.05 nV/rtHz against
        12, mostly from the pair's bulk on cn.
@@ -277,7 +412,7 @@ until then.
        noise, demodulated too, is larger, and with it resolution_stretch is
        missed.
      - Moderate
-     - Open: a sink-noise term in the model.
+     - Open: a sink-noise term in the model (DR-32).
      - Pending as resolution_sink_noise.
 
 2 Cases checked and not adopted
