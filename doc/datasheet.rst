@@ -668,8 +668,9 @@ residual baseline follows the rsil sheet and sets C_int at 250 pF, the
 comparator kicks the integrator outputs' common mode at each strobe, the
 Gm step is measured at DC rather than as the loop sees it, the sinks'
 current noise is left out of the resolution figure, and a loop run costs
-15.1 million instance-iterations a drive period against a budget of 4.5
-million. Each stands in signoff/pending under its own key.
+15.1 million instance-iterations a drive period at tt against a budget of
+4.5 million (run record, section 3.6). Each stands in signoff/pending under
+its own key.
 
 8 Layout
 ========

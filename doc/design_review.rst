@@ -334,7 +334,7 @@ test and stands in signoff/pending until then, under the key given.
        and C add about 40 nV/rtHz, and the resolution estimate becomes
        about 1.8 mdeg at tt and 2.2 mdeg at ss_cold against 3 (stretch
        1.5).
-     - Serious
+     - Moderate
      - Open. Design the sense and drive current chains for noise at the
        drive frequency, and let the model take every source that reaches
        the integrator, each from a .noise at the corner.
