@@ -582,6 +582,16 @@ more time points than the 1 us step.
 5 CI time
 =========
 
+.ci/run at commit 1d9fc37, which changed only documents and the pending
+list, in the same fresh-clone set-up with nothing else running, took 20.5
+minutes (121 minutes of user CPU). Its verdicts and the heiss_phase spec
+check (22 of 30 rows met, three planted faults caught, 1,116 s) are those
+of the run at 5874de4 below. The wake-up runs at tt, ss_cold and ff_hot
+and the supply run at tt reached their end in 42,395 to 44,272 time points
+and 145,872 to 154,743 iterations, with 259 to 297 s of transient analysis
+time each. The loop and agreement runs stopped at their 5-minute limit
+there too.
+
 .ci/run at commit 5874de4, in a fresh clone with a read-only copy of shared/
 beside it, an empty HOME and no other environment than PATH, took 23.8
 minutes on this machine (136 minutes of user CPU) with nothing else
