@@ -370,6 +370,9 @@ set rows(bias) {
     {ptap vss}
 }
 
+# Substrate ties stand between the device groups of each n-MOS row, so that
+# no part of N+ active lies more than 20 um from one (LU.b). XMA4, four
+# fingers of 8 um, has a tie at each end.
 set rows(sink) {
     {ptap vss}
     {mos XMS1 sg13_hv_nmos 6.7 6 1 kn sgs vss}
@@ -384,6 +387,7 @@ set rows(sink) {
     {mos XMA8 sg13_hv_nmos 0.3 8 2 cd vref ct}
     {ptap vss}
     {mos XMA3 sg13_hv_nmos 0.3 8 1 cd outn ct}
+    {ptap vss}
     {mos XMA4 sg13_hv_nmos 0.3 8 4 vdda vref ct}
     {ptap vss}
     {mos XMA7 sg13_hv_nmos 1.35 3 1 sg sg vss}
