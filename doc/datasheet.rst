@@ -681,7 +681,7 @@ and each is judged alone by its own configuration: DRC in the kit's KLayout
 decks, LVS against its schematic, and one row on the extracted netlist at
 the three locked corners. The table below gives the result of each, from
 the CI run of commit e22d83e for the chopper and the integrator and from
-``signoff run signoff/gm.toml`` at commit 0d3242b for the gm.
+``signoff run signoff/gm.toml`` at commit 512dfa8 for the gm.
 
 .. list-table::
    :header-rows: 1
@@ -721,7 +721,7 @@ the gm and integrator as schematics (section 7).
 
 .. figure:: layout_gm.png
 
-   Figure 8.2. The transconductor, from the GDS of commit 0d3242b.
+   Figure 8.2. The transconductor, from the GDS of commit 512dfa8.
 
 .. figure:: layout_integrator.png
 

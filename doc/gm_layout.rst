@@ -36,7 +36,7 @@ TopMetal1. The rows are listed below from the bottom up.
        XMFS, XMV1, XMA1, XMH3, XMH4
    * - sinks
      - XMS1 to XMS6 mirrored about the row's middle, XMA2 to XMA4, XMA7,
-       XMA8, XMD2 to XMD6
+       XMA8, XMD2 to XMD6, with a substrate tie on each side of XMA4
    * - pair, lower
      - XM1 and XM2 in units of 12 fingers, A A B B, each pair of units in
        an isolated p-well on its source
@@ -55,6 +55,9 @@ TopMetal1. The rows are listed below from the bottom up.
        vdda; XMC1 and XMC2 each in an n-well of its own on its source
    * - capacitors
      - XCF as 3 by 3 units of 21.065 um, plates bridged; XCB1, XCB2
+
+Substrate ties stand between the device groups of each n-MOS row, so that
+no part of N+ active lies more than 20 um from one (the kit's rule LU.b).
 
 The input pair is common centroid over its two rows, and so are the folding
 sources, which share one n-well on vdda. Each of the pair's four isolated
@@ -128,7 +131,7 @@ lowest track, as listed below.
 ========
 
 `signoff run signoff/gm.toml` judges the block alone at the three locked
-corners. The run of commit 0d3242b gave the results below, with the row
+corners. The run of commit 512dfa8 gave the results below, with the row
 simulated on the netlist that Magic extracted (capacitance only).
 
 .. list-table::
@@ -138,7 +141,10 @@ simulated on the netlist that Magic extracted (capacitance only).
    * - Check
      - Result
    * - DRC
-     - no violation in the kit's KLayout decks, one thread
+     - no violation in the kit's KLayout decks, one thread (their LU.b
+       passes an N+ active shape whole when any part of it lies within
+       20 um of a tie, so it does not judge each part; section 1 says how
+       the ties are placed for the rule as written)
    * - LVS
      - 60 devices and 8 ports match
    * - Wiring capacitance
@@ -220,5 +226,5 @@ each net's pins stand in its rows, not from the devices.
 4 Picture
 =========
 
-doc/layout_gm.png shows the GDS of commit 0d3242b, drawn by doc/plot_block.py
+doc/layout_gm.png shows the GDS of commit 512dfa8, drawn by doc/plot_block.py
 (`make layout_gm_png`).

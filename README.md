@@ -39,10 +39,10 @@ its row at ss_cold and ff_hot (datasheet, section 3).
 ## 2 Results
 
 The table lists every row of the specification and the project's own rows
-with the figures of `signoff run signoff/heiss_phase.toml` and `signoff run
-signoff/gm.toml` at commit 0d3242b (the configurations that CI runs,
-SIGNOFF OPEN for heiss_phase with 22 of 30 rows met, SIGNOFF PASS for gm;
-one ngspice thread a run), of the CI run of commit e22d83e for the chopper
+with the figures of `signoff run signoff/heiss_phase.toml` at commit 0d3242b
+and `signoff run signoff/gm.toml` at commit 512dfa8 (the configurations
+that CI runs, SIGNOFF OPEN for heiss_phase with 22 of 30 rows met, SIGNOFF
+PASS for gm; one ngspice thread a run), of the CI run of commit e22d83e for the chopper
 and integrator rows, and of the offset pump deck of commit 1c30e66.
 heiss_phase simulates the drawn chopper from its extraction and every other
 block as a schematic.
@@ -199,7 +199,7 @@ caught by LVS.
 `make layout_gm` draws the transconductor the same way (layout/gm.tcl, then
 layout/rhigh_marks.py for the marks that Magic leaves off rhigh), and
 signoff/gm.toml judges it alone: DRC, LVS against cells/gm.spice, and the
-output resistance per side on the extracted netlist. At commit 0d3242b it
+output resistance per side on the extracted netlist. At commit 512dfa8 it
 passed, with 1481 Mohm at ss_cold against 100 Mohm (doc/gm_layout.rst).
 The input pair sits in four isolated p-wells, each on the source of its
 device. The isolboxes are drawn but not in the netlist, since signoff knows
