@@ -582,6 +582,20 @@ more time points than the 1 us step.
 5 CI time
 =========
 
+.ci/run at commit e824845, in the same fresh-clone set-up with nothing
+else of this project running, took 34.0 minutes (191 minutes of user
+CPU). It draws the gm with the substrate tie of commit 512dfa8. Its
+verdicts are those of the runs below: chopper and gm SIGNOFF PASS,
+integrator SIGNOFF OPEN on MIM.gR, and heiss_phase SIGNOFF OPEN with 22 of
+30 rows met and three planted faults caught. The gm row read 1826, 1481
+and 1740 Mohm as at 0d3242b. The wake-up runs at tt, ss_cold and ff_hot
+and the supply run at tt reached their end in the same 42,395 to 44,272
+time points and 145,872 to 154,743 iterations as at 1d9fc37, but took 621
+to 691 s of transient analysis time each against 259 to 297 s there, so
+the heiss_phase spec check took 1,796 s against 1,116 s. Each Newton
+iteration took about twice the CPU time on this machine that day; the
+cause was not found.
+
 .ci/run at commit 1d9fc37, which changed only documents and the pending
 list, in the same fresh-clone set-up with nothing else running, took 20.5
 minutes (121 minutes of user CPU). Its verdicts and the heiss_phase spec
