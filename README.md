@@ -42,8 +42,8 @@ The table lists every row of the specification and the project's own rows
 with the figures of `signoff run signoff/heiss_phase.toml` at commit 0d3242b
 and `signoff run signoff/gm.toml` at commit 512dfa8 (the configurations
 that CI runs, SIGNOFF OPEN for heiss_phase with 22 of 30 rows met, SIGNOFF
-PASS for gm; one ngspice thread a run), of the CI run of commit e22d83e for the chopper
-and integrator rows, and of the offset pump deck of commit 1c30e66.
+PASS for gm; one ngspice thread a run), of the CI run of commit e22d83e for
+the chopper and integrator rows, and of the offset pump deck of commit 1c30e66.
 heiss_phase simulates the drawn chopper from its extraction and every other
 block as a schematic.
 Rows marked pending are listed in signoff/pending with their reasons.
